@@ -1,0 +1,68 @@
+# ============================================================================
+# Makefile  Build, characterise and sign off the zatrim cells
+# ============================================================================
+
+PYTHON   ?= python3
+KLAYOUT  ?= klayout
+XSCHEM   ?= xschem
+export PDK          ?= ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PYTHONPATH   := $(CURDIR)
+
+CELLS    := zt_buf_1
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+GDS      := $(CELLS:%=build/gds/%.gds)
+LEFS     := build/lef/zt_cml_site.lef $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all netlists gds lef signoff test ft clean
+all: netlists gds lef
+
+# ----------------------------------------------------------------------------
+# Schematics
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && $(XSCHEM) --rcfile xschemrc -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem --netlist_filename $*.spice $*.sch
+	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1)
+
+# ----------------------------------------------------------------------------
+# Layout and abstracts
+# ----------------------------------------------------------------------------
+
+gds: $(GDS)
+
+build/gds/%.gds: zatrim/layout/%.py zatrim/layout/template.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r zatrim/layout/$*.py -rd output=$@
+
+lef: $(LEFS)
+
+build/lef/zt_cml_site.lef: zatrim/layout/lef.py zatrim/layout/template.py
+	$(PYTHON) -m zatrim.layout.lef --site $@
+
+build/lef/zt_buf_1.lef: build/gds/zt_buf_1.gds zatrim/layout/lef.py
+	$(PYTHON) -m zatrim.layout.lef --gds $< --cell zt_buf_1 \
+	  --pin A=INPUT --pin AN=INPUT --pin Y=OUTPUT --pin YN=OUTPUT \
+	  --pin VBIAS=INPUT:ANALOG $@
+
+# ----------------------------------------------------------------------------
+# Benches, sign-off and tests
+# ----------------------------------------------------------------------------
+
+ft:
+	$(PYTHON) benches/ft_density.py
+
+signoff: all
+	signoff run signoff/zatrim.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

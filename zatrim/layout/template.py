@@ -1,0 +1,298 @@
+# ============================================================================
+# template.py  Row template and drawing helpers for zatrim cells
+# ============================================================================
+
+import math
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Row template
+# ----------------------------------------------------------------------------
+# All lengths in um. The cell origin is the lower left corner of the
+# boundary. Rails are centred on the top and bottom edges, so half of each
+# lies outside the boundary and is shared with the flipped row beyond it.
+
+SITE_NAME     = "zt_cml"
+SITE_WIDTH    = 0.48
+HEIGHT        = 30.24
+
+RAIL_WIDTH    = 3.60
+VBIAS_BOTTOM  = 2.40
+VBIAS_WIDTH   = 2.40
+
+PIN_WIDTH     = 1.44
+PAIR_PITCH    = 2.88
+PIN_BOTTOM    = 7.20
+PIN_TOP       = 25.20
+
+ISLAND_WIDTH  = 0.96
+ISLAND_PITCH  = 4.80
+ISLAND_EDGE   = 1.20
+
+TAP_WIDTH     = 0.78
+TAP_SPACE     = 1.00
+
+DBU           = 0.001
+
+# ----------------------------------------------------------------------------
+# Kit layers
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "Metal1":      (8, 0),
+    "Metal1.pin":  (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2":      (10, 0),
+    "Metal2.pin":  (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD":         (14, 0),
+    "Via1":        (19, 0),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "Metal3.pin":  (30, 2),
+    "Metal3.text": (30, 25),
+    "prBoundary":  (189, 4),
+}
+
+METAL_OF_PIN = {"Metal1": "Metal1.pin", "Metal2": "Metal2.pin", "Metal3": "Metal3.pin"}
+TEXT_OF_PIN = {"Metal1": "Metal1.text", "Metal2": "Metal2.text", "Metal3": "Metal3.text"}
+
+# cut size, spacing and metal enclosure (end, side)
+CUTS = {
+    "Via1": (0.19, 0.22, 0.05, 0.01),
+    "Via2": (0.19, 0.22, 0.05, 0.005),
+    "Cont": (0.16, 0.18, 0.07, 0.07),
+}
+
+ARRAY_SPACE = 0.29
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+class Box:
+    """An axis-aligned box in um."""
+
+    def __init__(self, left, bottom, right, top):
+        self.left, self.bottom, self.right, self.top = left, bottom, right, top
+
+    @classmethod
+    def of(cls, box):
+        return cls(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    @property
+    def centre(self):
+        return ((self.left + self.right) / 2, (self.bottom + self.top) / 2)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
+
+    def joined(self, other):
+        return Box(min(self.left, other.left), min(self.bottom, other.bottom),
+                   max(self.right, other.right), max(self.top, other.top))
+
+    def dbox(self):
+        return db.Box(um(self.left), um(self.bottom), um(self.right), um(self.top))
+
+    def __repr__(self):
+        return f"Box({self.left:.3f}, {self.bottom:.3f}, {self.right:.3f}, {self.top:.3f})"
+
+
+class Device:
+    """A placed kit PCell and its terminals in cell coordinates."""
+
+    def __init__(self, name, instance, terminals):
+        self.name = name
+        self.instance = instance
+        self.terminals = terminals
+        self.bbox = Box.of(instance.bbox())
+
+    def __getitem__(self, terminal):
+        return self.terminals[terminal]
+
+
+class CellLayout:
+    """One cell drawn on the row template."""
+
+    def __init__(self, name, sites):
+        self.name = name
+        self.sites = sites
+        self.width = round(sites * SITE_WIDTH, 4)
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.devices = {}
+        self.pins = []
+
+    # ------------------------------------------------------------------------
+    # Primitives
+    # ------------------------------------------------------------------------
+
+    def rect(self, layer, box):
+        self.top.shapes(self.index[layer]).insert(box.dbox())
+        return box
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.index[layer]).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+    def region(self, layer):
+        return db.Region(self.top.begin_shapes_rec(self.index[layer]))
+
+    def cuts(self, via, box):
+        """Fill BOX of the lower metal with an array of VIA cuts."""
+        size, space, end, side = CUTS[via]
+        inner = box.grown(-end, -end)
+        if inner.width < size - 1e-6 or inner.height < size - 1e-6:
+            raise ValueError(f"{via} does not fit in {box}")
+
+        def count(length, pitch):
+            return int(math.floor((length - size) / pitch + 1e-6)) + 1
+
+        pitch = size + space
+        columns, rows = count(inner.width, pitch), count(inner.height, pitch)
+        # arrays above 3 x 3 need the wider array spacing (V1.b1, V2.b1)
+        if columns > 3 and rows > 3:
+            pitch = size + ARRAY_SPACE
+            columns, rows = count(inner.width, pitch), count(inner.height, pitch)
+
+        span_x = (columns - 1) * pitch + size
+        span_y = (rows - 1) * pitch + size
+        x0 = snap(box.centre[0] - span_x / 2)
+        y0 = snap(box.centre[1] - span_y / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x = round(x0 + i * pitch, 4)
+                y = round(y0 + j * pitch, 4)
+                self.rect(via, Box(x, y, x + size, y + size))
+        return columns * rows
+
+    def via12(self, box):
+        self.rect("Metal1", box)
+        self.rect("Metal2", box)
+        return self.cuts("Via1", box)
+
+    def via23(self, box):
+        self.rect("Metal2", box)
+        self.rect("Metal3", box)
+        return self.cuts("Via2", box)
+
+    def pin(self, net, metal, box, shared=False):
+        """Draw a port: metal, pin shape and one text label in the top cell."""
+        self.rect(metal, box)
+        self.rect(METAL_OF_PIN[metal], box)
+        x, y = box.centre
+        self.label(TEXT_OF_PIN[metal], net, x, y)
+        self.pins.append((net, metal, box, shared))
+        return box
+
+    # ------------------------------------------------------------------------
+    # Kit devices
+    # ------------------------------------------------------------------------
+
+    def place(self, name, pcell, parameters, x, y, turn=False):
+        """Place a SG13_dev PCell with its origin at (x, y).
+
+        TURN rotates by 90 degrees, which is allowed for resistors only:
+        extractors misread a turned npn13G2.
+        """
+        if turn and pcell.startswith("npn"):
+            raise ValueError(f"{name}: an npn13G2 must not be turned")
+        cell = self.layout.create_cell(pcell, "SG13_dev", parameters)
+        if cell is None:
+            raise RuntimeError(f"SG13_dev has no PCell {pcell}: is KLAYOUT_PATH set?")
+        trans = db.Trans(db.Trans.R90 if turn else db.Trans.R0, um(x), um(y))
+        instance = self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+
+        pins1 = [Box.of(item.shape().bbox().transformed(item.trans()).transformed(trans))
+                 for item in cell.begin_shapes_rec(self.index["Metal1.pin"]).each()]
+        pins2 = [Box.of(item.shape().bbox().transformed(item.trans()).transformed(trans))
+                 for item in cell.begin_shapes_rec(self.index["Metal2.pin"]).each()]
+        pins1.sort(key=lambda b: (b.bottom, b.left))
+
+        if pcell == "npn13G2":
+            terminals = {"B": pins1[0], "C": pins1[-1], "E": pins2[0]}
+        elif pcell in ("rppd", "rsil"):
+            terminals = {"P": pins1[0], "M": pins1[-1]}
+        elif pcell == "ptap1":
+            terminals = {"T": pins1[0]}
+        else:
+            terminals = {"pins": pins1}
+        device = Device(name, instance, terminals)
+        self.devices[name] = device
+        return device
+
+    # ------------------------------------------------------------------------
+    # Template parts
+    # ------------------------------------------------------------------------
+
+    def boundary(self):
+        self.rect("prBoundary", Box(0, 0, self.width, HEIGHT))
+
+    def rails(self, keep_clear=()):
+        """VEE at the bottom and VCC at the top, Metal1 with a joined Metal3 copy.
+
+        The two are joined by Via1/Via2 stacks on short Metal2 islands, so
+        that Metal2 can still cross a rail. KEEP_CLEAR lists x spans
+        (left, right) where the cell's own Metal2 meets a rail.
+        """
+        half = RAIL_WIDTH / 2
+        for net, centre in (("VEE", 0.0), ("VCC", HEIGHT)):
+            box = Box(0, centre - half, self.width, centre + half)
+            self.pin(net, "Metal1", box, shared=True)
+            self.pin(net, "Metal3", box, shared=True)
+            for x in self.island_positions(keep_clear):
+                island = Box(x - ISLAND_WIDTH / 2, centre - half + 0.2,
+                             x + ISLAND_WIDTH / 2, centre + half - 0.2)
+                self.rect("Metal2", island)
+                self.cuts("Via1", island)
+                self.cuts("Via2", island)
+
+    def island_positions(self, keep_clear):
+        positions = []
+        x = ISLAND_PITCH / 2
+        while x + ISLAND_WIDTH / 2 <= self.width - ISLAND_EDGE + 1e-6:
+            left, right = x - ISLAND_WIDTH / 2, x + ISLAND_WIDTH / 2
+            if left >= ISLAND_EDGE - 1e-6 and all(right + 0.3 <= a or left - 0.3 >= b for a, b in keep_clear):
+                positions.append(x)
+            x = round(x + ISLAND_PITCH, 4)
+        return positions
+
+    def vbias_track(self):
+        box = Box(0, VBIAS_BOTTOM, self.width, VBIAS_BOTTOM + VBIAS_WIDTH)
+        return self.pin("VBIAS", "Metal3", box, shared=True)
+
+    def guard_ring(self, column_top):
+        """ptap1 band under VEE and ptap1 columns at both sides up to COLUMN_TOP."""
+        band = self.place("tap_band", "ptap1", {"w": f"{self.width:.3f}u", "l": f"{TAP_WIDTH:.3f}u"},
+                          0, -TAP_WIDTH / 2)
+        length = column_top - TAP_WIDTH / 2
+        left = self.place("tap_left", "ptap1", {"w": f"{TAP_WIDTH:.3f}u", "l": f"{length:.3f}u"},
+                          0, TAP_WIDTH / 2)
+        right = self.place("tap_right", "ptap1", {"w": f"{TAP_WIDTH:.3f}u", "l": f"{length:.3f}u"},
+                           self.width - TAP_WIDTH, TAP_WIDTH / 2)
+        return band, left, right
+
+    def write(self, path):
+        self.layout.write(str(path))

@@ -1,0 +1,90 @@
+# ============================================================================
+# spice.py  Sign-off corners and single-thread ngspice runs
+# ============================================================================
+
+import os
+import pathlib
+import shutil
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "zatrim.limits.toml"
+
+# corner library sections of the kit
+HBT = {"typ": "hbt_typ", "bcs": "hbt_bcs", "wcs": "hbt_wcs"}
+RES = {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}
+CAP = {"typ": "cap_typ", "bcs": "cap_bcs", "wcs": "cap_wcs"}
+MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def corners(path=LIMITS):
+    """Sign-off corners as the locked limits file states them."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    found = {}
+    for entry in table.get("corner", []):
+        found[entry["name"]] = {
+            "process": entry["process"],
+            "vdd": float(entry["vdd"]),
+            "temp": float(entry["temp"]),
+            "hbt": entry.get("hbt", "typ"),
+            "res": entry.get("res", "typ"),
+            "cap": entry.get("cap", "typ"),
+            "params": dict(entry.get("params", {})),
+        }
+    if not found:
+        raise SpiceError(f"no [[corner]] in {path}")
+    return found
+
+
+def model_lines(corner):
+    """The .lib lines and temperature for one corner entry."""
+    try:
+        lines = [
+            f".lib cornerHBT.lib {HBT[corner['hbt']]}",
+            f".lib cornerRES.lib {RES[corner['res']]}",
+            f".lib cornerCAP.lib {CAP[corner['cap']]}",
+            f".lib cornerMOSlv.lib {MOS[corner['process']]}",
+        ]
+    except KeyError as error:
+        raise SpiceError(f"unknown corner setting {error}") from None
+    lines.append(f".temp {corner['temp']:g}")
+    return "\n".join(lines)
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    kit = pathlib.Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SpiceError(f"no ihp-sg13g2 under {root}")
+    return kit
+
+
+def run(deck, folder, name="run"):
+    """Write DECK into FOLDER, run ngspice there on one thread, return stdout."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        ["ngspice", "-b", deck_path.name],
+        cwd=folder, env=environment, capture_output=True, text=True,
+    )
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}")
+    for line in (result.stdout + result.stderr).splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal error" in lowered:
+            raise SpiceError(f"{deck_path}: {line.strip()}")
+    return result.stdout
