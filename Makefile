@@ -15,8 +15,19 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := build/lef/zt_cml_site.lef $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all netlists gds lef signoff test ft clean
-all: netlists gds lef
+.PHONY: all deps netlists gds lef signoff test ft clean
+all: deps netlists gds lef
+
+# ----------------------------------------------------------------------------
+# Python packages and the xschem user folder
+# ----------------------------------------------------------------------------
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build $(HOME)/.xschem
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
 
 # ----------------------------------------------------------------------------
 # Schematics
@@ -61,7 +72,7 @@ ft:
 signoff: all
 	signoff run signoff/zatrim.toml
 
-test:
+test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -20,6 +20,7 @@ CONDUCTING     = 10e-6    # A per emitter, least Ic of a conducting device
 SOURCE_LIMIT   = 1.2e-3   # A per emitter, devices with the base on the bias net
 
 MODEL          = "npn13g2"
+KIT_INSTANCE   = "qnpn13g2"
 TAG            = "headroom"
 BENCH_TAG      = "opbench"
 ROW_FIELDS     = ("vc", "vb", "ve", "ic", "ib")
@@ -137,7 +138,7 @@ def _node(net, ports, instance):
 def device_vector(instance, device):
     # The kit wraps the VBIC instance Qnpn13G2 in its own subcircuit, so it
     # sits one level below the netlist instance.
-    return f"@q.{instance}.{device.name}.{MODEL}".lower()
+    return f"@q.{instance}.{device.name}.{KIT_INSTANCE}".lower()
 
 
 def control_lines(subcircuit, instance, nets, bias_source):

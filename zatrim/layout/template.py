@@ -69,6 +69,7 @@ CUTS = {
 }
 
 ARRAY_SPACE = 0.29
+CUT_GRID    = 0.48
 
 GRID = 0.005
 
@@ -250,32 +251,56 @@ class CellLayout:
     def boundary(self):
         self.rect("prBoundary", Box(0, 0, self.width, HEIGHT))
 
-    def rails(self, keep_clear=()):
+    def rails(self):
         """VEE at the bottom and VCC at the top, Metal1 with a joined Metal3 copy.
 
         The two are joined by Via1/Via2 stacks on short Metal2 islands, so
-        that Metal2 can still cross a rail. KEEP_CLEAR lists x spans
-        (left, right) where the cell's own Metal2 meets a rail.
+        that Metal2 can still cross a rail. A cell keeps its own Metal2 out
+        of the rails, where a neighbour's islands may lie.
         """
         half = RAIL_WIDTH / 2
         for net, centre in (("VEE", 0.0), ("VCC", HEIGHT)):
             box = Box(0, centre - half, self.width, centre + half)
             self.pin(net, "Metal1", box, shared=True)
             self.pin(net, "Metal3", box, shared=True)
-            for x in self.island_positions(keep_clear):
+            for x in self.island_positions():
                 island = Box(x - ISLAND_WIDTH / 2, centre - half + 0.2,
                              x + ISLAND_WIDTH / 2, centre + half - 0.2)
                 self.rect("Metal2", island)
-                self.cuts("Via1", island)
-                self.cuts("Via2", island)
+                self.grid_cuts("Via1", island)
+                self.grid_cuts("Via2", island)
 
-    def island_positions(self, keep_clear):
+    def grid_cuts(self, via, box):
+        """Cuts on the row grid, for vias that a flipped or shifted neighbour may share.
+
+        Centres lie at (0.24 + 0.48 i, 0.24 + 0.48 j), which every flip and
+        every site offset maps onto itself, so the cuts of two abutting cells
+        coincide or keep the array spacing.
+        """
+        size, space, end, side = CUTS[via]
+        inner = box.grown(-end - size / 2, -end - size / 2)
+        first_x = math.ceil((inner.left - CUT_GRID / 2) / CUT_GRID - 1e-6)
+        first_y = math.ceil((inner.bottom - CUT_GRID / 2) / CUT_GRID - 1e-6)
+        count = 0
+        i = first_x
+        while CUT_GRID / 2 + i * CUT_GRID <= inner.right + 1e-6:
+            j = first_y
+            while CUT_GRID / 2 + j * CUT_GRID <= inner.top + 1e-6:
+                x = round(CUT_GRID / 2 + i * CUT_GRID, 4)
+                y = round(CUT_GRID / 2 + j * CUT_GRID, 4)
+                self.rect(via, Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+                count += 1
+                j += 1
+            i += 1
+        if count == 0:
+            raise ValueError(f"no {via} fits on the row grid in {box}")
+        return count
+
+    def island_positions(self):
         positions = []
         x = ISLAND_PITCH / 2
         while x + ISLAND_WIDTH / 2 <= self.width - ISLAND_EDGE + 1e-6:
-            left, right = x - ISLAND_WIDTH / 2, x + ISLAND_WIDTH / 2
-            if left >= ISLAND_EDGE - 1e-6 and all(right + 0.3 <= a or left - 0.3 >= b for a, b in keep_clear):
-                positions.append(x)
+            positions.append(x)
             x = round(x + ISLAND_PITCH, 4)
         return positions
 

@@ -93,7 +93,7 @@ def draw(output):
 
     riser = (9.50, 10.70)
     cell.boundary()
-    cell.rails(keep_clear=[riser])
+    cell.rails()
     cell.vbias_track()
     cell.guard_ring(column_top=27.40)
 
@@ -126,8 +126,10 @@ def draw(output):
     collector = q1b["C"]
     stub(cell, "Metal1", riser[0], collector.bottom, collector.right, collector.bottom + 1.24)
     cell.via12(Box(riser[0], collector.bottom, riser[1], collector.bottom + 1.24))
-    stub(cell, "Metal2", riser[0], collector.bottom, riser[1], RAIL_TOP + 1.2)
-    cell.via12(Box(riser[0], RAIL_TOP + 0.2, riser[1], RAIL_TOP + 1.2))
+    # the riser stops short of the rail, so it cannot meet a neighbour's via island
+    stub(cell, "Metal2", riser[0], collector.bottom, riser[1], RAIL_TOP - 0.24)
+    cell.via12(Box(riser[0], RAIL_TOP - 1.04, riser[1], RAIL_TOP - 0.24))
+    stub(cell, "Metal1", riser[0], RAIL_TOP - 1.04, riser[1], RAIL_TOP + 0.2)
 
     # ------------------------------------------------------------------------
     # Inputs A and AN

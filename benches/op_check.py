@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+# ============================================================================
+# op_check.py  zt_buf_1 operating point and headroom at tt
+# ============================================================================
+
+import datetime
+import os
+import pathlib
+import subprocess
+import sys
+import textwrap
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from zatrim import ftsweep, headroom, spice  # noqa: E402
+
+RUNS    = ROOT / "build" / "runs" / "op_check"
+NETLIST = ROOT / "build" / "xschem" / f"{headroom.CELL}.spice"
+DOC     = ROOT / "doc" / f"{headroom.CELL}_op.rst"
+COMMAND = "python3 benches/op_check.py"
+CORNER  = "tt"
+
+TITLES  = {"a_high": "A high", "a_low": "A low"}
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def make_netlist():
+    target = os.path.relpath(NETLIST, ROOT)
+    result = subprocess.run(["make", target], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CheckError(f"make {target} failed:\n{result.stdout}{result.stderr}")
+    if not NETLIST.is_file():
+        raise CheckError(f"make left no {target}")
+
+
+def run_state(corner, subcircuit, state):
+    folder = RUNS / state
+    include = os.path.relpath(NETLIST, folder)
+    output = spice.run(headroom.buffer_deck(corner, include, subcircuit, state), folder, "op")
+    point = headroom.parse_output(output, subcircuit)
+    return {
+        "point": point,
+        "bench": headroom.parse_bench(output),
+        "verdict": headroom.judge(point),
+        "version": ftsweep.ngspice_version(output),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def simple_table(header, rows, numeric=()):
+    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        padded = [cell.rjust(width) if column in numeric else cell.ljust(width)
+                  for column, (cell, width) in enumerate(zip(cells, widths))]
+        return "  ".join(padded).rstrip()
+
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
+
+
+def label(name):
+    # xschem prefixes every kit device with X, the schematic name follows it
+    return name[1:] if name.upper().startswith("X") else name
+
+
+def device_table(result):
+    header = ("Device", "Nx", "VCE (V)", "VCB (V)", "Ic per emitter (mA)",
+              "Base current", "Margin (mV)", "BVCEO − VCE (mV)")
+    rows = []
+    for record, margin in zip(result["point"].records, result["verdict"].margins):
+        state = "on" if headroom.conducting(record) else "off"
+        rows.append((
+            label(record.name), str(record.nx), f"{record.vce:.3f}", f"{record.vcb:.3f}",
+            f"{record.ic_per_emitter * 1e3:.4f} ({state})",
+            "forward" if record.ib > 0 else "reversed",
+            f"{margin:.1f}", f"{(headroom.BVCEO - record.vce) * 1e3:.1f}"))
+    return simple_table(header, rows, numeric=(1, 2, 3, 4, 6, 7))
+
+
+def summary_table(results):
+    header = ("State", "Margin (mV)", "Set by", "Reversed", "Load swing (mV)",
+              "Cell supply (mA)", "Bench supply (mA)", "VBIAS current (µA)", "Result")
+    rows = []
+    for state, result in results.items():
+        verdict, bench = result["verdict"], result["bench"]
+        rows.append((
+            TITLES[state], f"{verdict.margin_mv:.1f}", label(verdict.worst),
+            str(verdict.reversed), f"{bench['swing'] * 1e3:.1f}",
+            f"{bench['cell'] * 1e3:.3f}", f"{bench['supply'] * 1e3:.3f}",
+            f"{result['point'].bias_current * 1e6:.3f}",
+            "fails" if verdict.failures else "passes"))
+    return simple_table(header, rows, numeric=(1, 3, 4, 5, 6, 7))
+
+
+def rule_table():
+    header = ("Quantity", "Limit", "Applies to")
+    rows = [
+        ("VCB", f"≤ {headroom.VCB_LIMIT:g} V", "every device"),
+        ("VCE", f"≤ {headroom.VCE_LIMIT:g} V",
+         f"conducting devices (Ic above {headroom.CONDUCTING * 1e6:g} µA per emitter)"),
+        ("Base current", "forward (Ib > 0)", "every device, off switch halves included"),
+        ("Collector current", f"≤ {headroom.SOURCE_LIMIT * 1e3:g} mA per emitter",
+         "current sources (base on VBIAS)"),
+        ("VBIAS port current", "from the bias rail into the cell", "the tested cell"),
+    ]
+    return simple_table(header, rows)
+
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+
+def describe(corner):
+    if corner["hbt"] == corner["res"] == corner["cap"]:
+        models = f"the {corner['hbt']} HBT, resistor and capacitor models"
+    else:
+        models = (f"the {corner['hbt']} HBT, {corner['res']} resistor and "
+                  f"{corner['cap']} capacitor models")
+    return (f"{models} with the {corner['process']} MOS models at {corner['temp']:g} °C "
+            f"and vdd = {corner['vdd']:g} V")
+
+
+def findings(results):
+    failures = [f"{TITLES[state]}, {failure}"
+                for state, result in results.items()
+                for failure in result["verdict"].failures]
+    worst = " and by ".join(f"{label(result['verdict'].worst)} with {TITLES[state]}"
+                            for state, result in results.items())
+    least = min(result["verdict"].margin_mv for result in results.values())
+    sentence = f"The worst margin is {least:.1f} mV, set by {worst}."
+
+    state, record = max(((state, record) for state, result in results.items()
+                         for record in result["point"].records),
+                        key=lambda pair: pair[1].vce)
+    distance = (headroom.BVCEO - record.vce) * 1e3
+    sentence += (f" The highest VCE is {record.vce:.3f} V at {label(record.name)} with "
+                 f"{TITLES[state]}, {abs(distance):.1f} mV "
+                 f"{'below' if distance >= 0 else 'above'} BVCEO.")
+    if not failures:
+        return [f"Every rule is met in both input states. {sentence}"]
+    return [f"The cell fails {len(failures)} rule checks, listed below. {sentence}",
+            "\n".join(f"* {failure}" for failure in failures)]
+
+
+def document(corner, results, date):
+    vdd = corner["vdd"]
+    vbias = {result["bench"]["vbias"] for result in results.values()}
+    version = next(iter(results.values()))["version"]
+    provenance = simple_table(
+        ("Item", "Value"),
+        [("Command", f"``{COMMAND}``"), ("Simulator", version),
+         ("Corner", CORNER), ("Run date", date)])
+
+    paragraphs = [
+        "zt_buf_1 is a current-mode buffer in which Y follows A. The inputs A "
+        "and AN are shifted down by two emitter-follower levels (Q1A and Q1B, "
+        "then Q2A and Q2B) to the bases of the switch pair Q3A and Q3B, which "
+        "steers the tail current of QT. The switched current leaves through the "
+        "common-base devices Q4A and Q4B as collector current at YN and Y, so the "
+        "outputs must be loaded by the input resistors of the next cell. The "
+        "collectors of Q2A and Q2B return to VCC through the diode-connected QD, "
+        "and the divider RB1 and RB2 from VCC to the emitter of QD sets the base "
+        "voltage VCB of Q4A and Q4B.",
+
+        f"The DC operating point is taken at corner {CORNER}, which uses "
+        f"{describe(corner)}. The inputs are forced by voltage sources, one at "
+        f"vdd and the other at vdd − {headroom.SWING:g} V, and both input states "
+        "are run. Y and YN drive the inputs of a second zt_buf_1 as a "
+        "fanout-of-one load, whose own outputs are loaded by rppd resistors "
+        f"(w = {headroom.LOAD_W * 1e6:g} µm, l = {headroom.LOAD_L * 1e6:g} µm) to VCC.",
+
+        f"Until the bias cell exists, VBIAS comes from a replica of the tail. A "
+        f"reference current of {headroom.IREF * 1e3:g} mA flows into a "
+        f"diode-connected npn13G2 with Nx = {headroom.REPLICA_NX}, which is "
+        "degenerated by the same rppd as the tail of the cell. The base voltage of "
+        "the replica is copied to VBIAS by a unity-gain voltage-controlled source, "
+        "to avoid loading the replica with the base current of the two cells. "
+        f"VBIAS is {' and '.join(f'{value:.4f}' for value in sorted(vbias))} V.",
+
+        "Every npn13G2 of the tested cell is judged against the headroom rules "
+        "given below.",
+
+        rule_table(),
+
+        f"The margin of a device is the smaller of {headroom.VCB_LIMIT:g} V − VCB "
+        f"and, while it conducts, {headroom.VCE_LIMIT:g} V − VCE. The worst "
+        "margin is the least over all devices. A base current of exactly zero "
+        "counts as reversed. The VBIAS port current is measured by a 0 V source "
+        "from the bias rail and is positive when it flows into the cell. VCE is "
+        f"also compared with BVCEO ({headroom.BVCEO:g} V) for information, and "
+        "this comparison is not judged.",
+
+        "The results of both input states are summarized below. The load swing "
+        "is V(Y) − V(YN) at the inputs of the load cell. The cell supply is the "
+        "current into the VCC port of the tested cell and includes the current "
+        "of its input resistor on the low input, which the forcing source sinks. "
+        "The bench supply also contains the load cell, its loads and the replica.",
+
+        summary_table(results),
+    ]
+    paragraphs += findings(results)
+
+    for state, result in results.items():
+        high, low = headroom.input_levels(corner, state)
+        paragraphs += [
+            f"With {TITLES[state]} (A = {high:g} V, AN = {low:g} V), the devices of "
+            "the tested cell are at the operating points below.",
+            device_table(result),
+        ]
+
+    paragraphs += ["This document was made by the run listed below.", provenance]
+    body = "\n\n".join(text if text.startswith(("=", "*")) else textwrap.fill(text, 78)
+                       for text in paragraphs)
+
+    return f""".. Generated by benches/op_check.py. Do not edit, run the script again.
+
+========================
+zt_buf_1 Operating Point
+========================
+
+1  Operating Point and Headroom
+===============================
+
+{body}
+"""
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    try:
+        corner = spice.corners()[CORNER]
+    except KeyError:
+        print(f"op_check: no corner {CORNER} in the limits file", file=sys.stderr)
+        return 2
+
+    try:
+        make_netlist()
+        subcircuit = headroom.load_subcircuit(NETLIST, headroom.CELL)
+        results = {state: run_state(corner, subcircuit, state) for state in headroom.STATES}
+    except (CheckError, spice.SpiceError, headroom.HeadroomError,
+            ftsweep.FtSweepError) as error:
+        print(f"op_check: {error}", file=sys.stderr)
+        return 2
+
+    for state, result in results.items():
+        high, low = headroom.input_levels(corner, state)
+        print(f"\n{TITLES[state]}  A = {high:g} V  AN = {low:g} V  "
+              f"VBIAS = {result['bench']['vbias']:.4f} V")
+        print(device_table(result))
+    print()
+    print(summary_table(results))
+
+    margin = min(result["verdict"].margin_mv for result in results.values())
+    reversed_count = len({record.name for result in results.values()
+                          for record in result["point"].records if not record.ib > 0})
+    failures = [f"{TITLES[state]}: {failure}" for state, result in results.items()
+                for failure in result["verdict"].failures]
+    print(f"\nmargin_mv {margin:.1f}")
+    print(f"reversed  {reversed_count}")
+    for failure in failures:
+        print(f"FAIL {failure}")
+
+    DOC.parent.mkdir(parents=True, exist_ok=True)
+    DOC.write_text(document(corner, results, datetime.date.today().isoformat()))
+    print(f"wrote {os.path.relpath(DOC, ROOT)}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+# zatrim
+
+zatrim is a kit of current-mode timing cells for the IHP SG13G2 SiGe BiCMOS process. It ports the cell-based clock buffer of the 120-GS/s clocked-selector analog multiplexer of Collisi and Möller to the npn13G2 device, and builds fixed and programmable delay cells from it, so that optical-link and radar chip teams can calibrate out clock-to-signal and signal-to-signal skew on chip. Every cell is drawn on one row template and abuts into rows that share the VCC and VEE rails, the VBIAS track and a ptap1 guard ring.
+
+The cells run from one supply, VEE = −5.2 V ±5 %, with VCC as the system ground. The row template, the cell list and the limits are given in `doc/spec.rst`.
+
+## Tools
+
+The kit is built and checked with the following tools, which must be on the PATH:
+
+| Tool | Use |
+|---|---|
+| IHP SG13G2 PDK under `$PDK_ROOT` | models, PCells (library SG13_dev), DRC deck |
+| xschem 3.4 | schematics, the source of every netlist |
+| KLayout 0.30 | layout generators (klayout.db) |
+| ngspice 45 | benches, with the PDK's `.spiceinit` |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| Python 3.11 with numpy, scipy and pytest | benches, writers and tests (`requirements.txt`) |
+| `signoff` | the sign-off command |
+
+The brief names Magic or klayout-pex for parasitics. klayout-pex is served for Python 3.12 only, so Magic, as run by `signoff extract`, is used.
+
+## Sign-off
+
+The sign-off tool is the command `signoff`, configured by `signoff/zatrim.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is a signed-off result. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, the list of what is not built or not met yet.
+
+## Commands
+
+Build every cell and run the sign-off:
+
+    make signoff
+
+Run the tests:
+
+    make test
+
+Both install the Python packages they need and create `~/.xschem`. All build output goes to `build/`.
