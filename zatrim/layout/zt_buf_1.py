@@ -237,9 +237,9 @@ def draw(output):
 
     emitter = qt["E"]
     head = rt["M"]
-    stub(cell, "Metal2", emitter.right - 0.10, emitter.bottom, head.left + 1.18, emitter.top)
-    stub(cell, "Metal2", head.left, emitter.bottom, head.left + 1.18, head.top + 0.60)
-    cell.via12(Box(head.left, head.bottom, head.left + 1.18, head.top + 0.60))
+    stub(cell, "Metal2", emitter.right - 0.10, emitter.bottom, head.right, emitter.top)
+    stub(cell, "Metal2", head.left, emitter.bottom, head.right, head.top + 0.60)
+    cell.via12(Box(head.left, head.bottom, head.right, head.top + 0.60))
 
     # ------------------------------------------------------------------------
     # VBIAS: tail base to the track

@@ -1,0 +1,265 @@
+=========================
+zatrim Cell Specification
+=========================
+
+1  Design
+=========
+
+zatrim is a library of current-mode timing cells for IHP SG13G2. A cell
+passes its signal as a differential current: the common-base output pair of
+one cell sinks its tail current from the load-resistor pair at the input of
+the next. Every cell is drawn on one row template, so cells abut into rows
+that share the supply rails, the bias track and the substrate guard ring.
+
+The cells of the first release are listed below.
+
+=============  ======================================================
+Cell           Function
+=============  ======================================================
+zt_buf_1       Current-mode buffer and unit delay, Y = A
+zt_bias_1      Bias generator driving the VBIAS track
+zt_term50_1    50 Ω rppd termination of an output pair
+zt_pdly_1      Programmable delay, interpolator between two taps
+zt_dec_1       CMOS-to-current-mode control decoder for zt_pdly_1
+zt_fill_1      Guard-ring fill, one site
+zt_fill_4      Guard-ring fill, four sites
+zt_end_1       Row end cell closing the guard ring
+zt_sel21_1     Clocked-selector 2:1 stage, Y = CK ? A : B
+=============  ======================================================
+
+2  Supply and Corners
+=====================
+
+The library runs from one supply. VCC is the system ground and the top rail,
+and VEE is −5.2 V ±5 % at the bottom rail. The substrate is tied to VEE. In
+simulation VEE is node 0 and VCC sits at +vdd, so vdd is the magnitude of
+the supply.
+
+The sign-off corners are those of the locked limits file and are repeated
+here for reference.
+
+======  ====  ==========================  ======  ======  =======
+Corner  MOS   HBT, resistors, capacitors  vdd     Temp.   vlogic
+======  ====  ==========================  ======  ======  =======
+tt      tt    typ                         5.20 V  27 °C   1.20 V
+slow    ss    wcs                         4.94 V  125 °C  1.08 V
+======  ====  ==========================  ======  ======  =======
+
+Headroom is also checked at −40 °C and 125 °C with vdd at 4.94 V and
+5.46 V. Every device must keep its collector-base voltage at or below
+3.8 V, its collector-emitter voltage at or below 1.6 V while it conducts,
+and a forward base current. The net current at the VBIAS port of every
+cell must be drawn from the bias cell.
+
+3  Row Template
+===============
+
+3.1  Floorplan of zt_buf_1
+--------------------------
+
+The template was fixed from a floorplan of zt_buf_1 before its layout was
+drawn. The buffer has ten npn13G2 devices and nine rppd resistors. An
+npn13G2 of one emitter occupies 6.7 µm by 7.1 µm of pSD, so three device
+rows of 7.7 µm pitch fill a 30.24 µm row between the rails with room for
+the VBIAS track and the wiring above the top row. The stages run left to
+right in columns, with the A half of each pair in the top row, the B half in
+the middle row, and the collector diode and the tail source in the bottom
+row. The long pull-down resistors stand upright between the columns and
+land directly on the VEE rail.
+
+The floorplan places the parts as follows (x from the left edge, y of the
+device centre above the VEE edge).
+
+===============  ================  ===========  ================
+Part             Devices           x (µm)       y (µm)
+===============  ================  ===========  ================
+Input pins       A, AN             3.36 6.24    7.20–25.20
+Input loads      RA, RAN           2.3–9.3      26.3–28.2
+First followers  Q1A, Q1B          12.90        21.30 13.60
+Pull-downs       R1A, R1B          16.9–20.3    2.2–18.6
+Diode, follower  QD, Q2A, Q2B      24.25        21.30 13.60 5.90
+Pull-downs       R2A, R2B          30.0–36.0    2.2–15.4
+Switch, tail     Q3A, Q3B, QT      39.95        21.30 13.60 5.90
+Degeneration     RT                47.6–50.1    2.2–8.8
+Common base      Q4A, Q4B          47.00        21.30 13.60
+Base divider     RB2, RB1          44.4–55.1    26.55–27.05
+Output pins      Y, YN             52.32 55.20  7.20–25.20
+===============  ================  ===========  ================
+
+The cell is 119 sites (57.12 µm) wide and 1727.3 µm² in area.
+
+3.2  Template
+-------------
+
+Every cell of the library is drawn on the template below. It is stated
+here once and is not changed.
+
+=====================  =====================================================
+Item                   Value
+=====================  =====================================================
+Site                   zt_cml, 0.48 µm wide, 30.24 µm high (8 × 3.78 µm)
+Cell width             a whole number of sites
+VEE rail               bottom edge, centred on it, 3.60 µm wide
+VCC rail               top edge, centred on it, 3.60 µm wide
+Rail layers            Metal1 with a Metal3 copy, joined by Via1 and Via2
+                       stacks on 0.96 µm Metal2 islands every 4.80 µm,
+                       cuts on a 0.48 µm grid centred between grid lines
+VBIAS track            Metal3, 2.40 µm wide, from 2.40 µm to 4.80 µm above
+                       the VEE edge, across the whole cell
+Signal pins            Metal2, vertical, 1.44 µm wide, centred on the
+                       0.48 µm grid, from 7.20 µm to 25.20 µm
+Pair pitch             2.88 µm between the pins of a differential pair
+Guard ring             ptap1, 0.78 µm wide: a band centred on the VEE edge
+                       and a column at each side up to 27.40 µm
+Guard spacing          1.0 µm at least from the ring's Activ to any device
+Orientation            R0, MX, MY and R180, rows flipped on alternate lines
+=====================  =====================================================
+
+Rails, the VBIAS track and the guard ring are the only shapes that touch a
+cell's left or right side. A cell keeps its own Metal2 out of the rails,
+where the via islands of a flipped neighbour may lie.
+
+3.3  Current Budget
+-------------------
+
+The widths follow the maximum current densities of the SG13G2 Process
+Specification (section 2.15, 11 years at 105 °C): 1 mA/µm in Metal1,
+2 mA/µm in Metal2 and Metal3, 0.4 mA per Via1 or Via2 cut, and 1.2 mA/µm
+in rppd (section 2.8).
+
+============  =================================  ==========================
+Item          Current                            Capacity
+============  =================================  ==========================
+Rail          one cell, 10.6 mA for zt_buf_1     3.6 µm × (1 + 2) mA/µm
+                                                 = 10.8 mA
+Signal pin    driving tail, 2.4 mA at tt         1.44 µm × 2 mA/µm
+                                                 = 2.88 mA
+VBIAS track   tail base currents, µA per cell    2.40 µm of Metal3
+============  =================================  ==========================
+
+Each cell is fed from a TopMetal1 stripe through a via stack in the
+routed block, so a rail carries the current of the cells next to that
+stack, split between the two rows that share it.
+
+4  Buffer zt_buf_1
+==================
+
+4.1  Circuit
+------------
+
+The buffer follows the cell-based clock buffer of Collisi and Möller,
+"Resolution-Related Design Considerations for a 120-GS/s 8-bit 2:1 Analog
+Multiplexer in SiGe-BiCMOS Technology", section II: a load-resistor pair at
+the input, two emitter-follower pairs, a current switch and a common-base
+output stage. The first followers are pulled down by rppd resistors. The
+second followers return their collectors through the diode-connected QD, so
+their collector-emitter voltage stays near one VBE. The tail source QT has
+its base on VBIAS and about 1.5 V of rppd degeneration. The common-base
+bases sit on VCB, made by the divider RB1 and RB2 between VCC and the QD
+emitter, so VCB tracks 0.73 VBE below VCC.
+
+The ports are listed below.
+
+=======  =========  =================================================
+Port     Direction  Function
+=======  =========  =================================================
+A, AN    input      current-mode input pair, loads RA and RAN to VCC
+Y, YN    output     common-base collectors, Y = A
+VBIAS    input      tail bias from zt_bias_1
+VCC      supply     top rail, system ground
+VEE      supply     bottom rail, −5.2 V
+=======  =========  =================================================
+
+4.2  Sizing
+-----------
+
+The fT sweep of npn13G2 (see *npn13G2 Transit Frequency and Current
+Density*, section 1) puts peak fT at 42.0 mA/µm² of drawn emitter at tt
+and 39.5 mA/µm² at slow, about 2.65 mA and 2.5 mA per emitter. The switch
+and common-base devices run the tail current of 2.4 mA in one emitter, which
+is 0.90 of the tt peak and stays below the slow peak, because fT falls
+steeply above it. The tail source has three emitters, so it runs 0.8 mA
+per emitter, below the 1.2 mA limit of a current source.
+
+The devices are sized as follows.
+
+=======  ========  ========================  ===============
+Device   Type      Size                      Current at tt
+=======  ========  ========================  ===============
+RA, RAN  rppd      w 3.0 µm, l 1.175 µm      2.4 mA (input)
+Q1A/B    npn13G2   Nx 1                      1.2 mA
+R1A/B    rppd      w 1.2 µm, l 15.6 µm       1.2 mA
+Q2A/B    npn13G2   Nx 1                      2.4 mA
+R2A/B    rppd      w 2.5 µm, l 12.36 µm      2.4 mA
+QD       npn13G2   Nx 2                      4.8 mA
+Q3A/B    npn13G2   Nx 1                      2.4 mA on
+QT       npn13G2   Nx 3                      2.4 mA
+RT       rppd      w 2.5 µm, l 5.76 µm       2.4 mA
+Q4A/B    npn13G2   Nx 1                      2.4 mA on
+RB1      rppd      w 0.5 µm, l 6.89 µm       0.2 mA
+RB2      rppd      w 0.5 µm, l 1.81 µm       0.2 mA
+=======  ========  ========================  ===============
+
+The input load of 125 Ω and the tail current of 2.4 mA give the nominal
+swing of 300 mV single-ended (600 mVppd).
+
+4.3  Bias Until zt_bias_1 Exists
+--------------------------------
+
+Until the bias cell is drawn, the benches set VBIAS with a replica: an
+ideal 2.4 mA reference into a diode-connected npn13G2 of three emitters with
+the same degeneration as RT, whose base voltage drives VBIAS through a
+unity-gain source. The values it gives are listed below.
+
+======  ============  =========
+Corner  Reference     VBIAS
+======  ============  =========
+tt      2.4 mA        2.363 V
+slow    2.4 mA        2.470 V
+======  ============  =========
+
+The tt operating point of every device is listed in *zt_buf_1 Operating
+Point*.
+
+5  Specification Rows
+=====================
+
+The project's own rows in the sign-off configuration hold the limits
+below. Each must be met at both corners on the extracted netlists, with the
+extracted zt_bias_1 in the fixture once it exists.
+
+==================  ===========================================  ==========
+Row                 Figure                                       Limit
+==================  ===========================================  ==========
+buf_swing           single-ended swing at the fanout-of-one      ≥ 250 mV
+                    load
+buf_max_rate        highest toggle rate with 0.7 of the          ≥ 50 GHz
+                    low-rate swing
+buf_delay           differential delay, 50 % crossings           ≤ 10 ps
+buf_power           supply power of one buffer                   ≤ 60 mW
+bias_vbias          VBIAS at vdd 4.94 V and 5.46 V               2.20 V to
+                                                                 2.60 V
+bias_replica        replica current per unit emitter             0.70 mA to
+                                                                 0.90 mA
+bias_load_shift     VBIAS change from no load to ten tail        ≤ 15 mV
+                    loads at β = 300
+bias_rail_sign      cases with current pushed into the bias      0
+                    cell
+bias_fanout         cells fed by one bias cell                   ≥ 10
+term_resistance     resistance of each termination arm           44 Ω to
+                                                                 56 Ω
+pdly_monotonic      codes whose delay does not exceed the        0
+                    code below
+pdly_largest_step   step limit of the trim-step study less the   ≥ 0 fs
+                    largest step
+pdly_nonlinearity   worst step nonlinearity (reported only)      ≤ 1 LSB
+dec_unpowered       tail switches on with VDD at VEE or EN low   0
+wiring_current      current-mode nets over a metal or cut limit  0
+rail_drop_vee       VEE drop from the bias cell to any tail      ≤ 15 mV
+rail_drop_vbias     VBIAS drop along the track                   ≤ 15 mV
+demo_error          timing error at the best code over that at   ≤ 0.5
+                    code 0
+==================  ===========================================  ==========
+
+The 15 mV drops cost 1 % of tail current against 1.5 V of degeneration.
+The headroom rows of section 2 are the locked specification's own.
