@@ -130,13 +130,14 @@ in rppd (section 2.8).
 ============  =================================  ==========================
 Item          Current                            Capacity
 ============  =================================  ==========================
-Rail          one cell, 10.6 mA for zt_buf_1     3.6 µm × (1 + 2) mA/µm
+Rail          one cell, 9.8 mA for zt_buf_1      3.6 µm × (1 + 2) mA/µm
                                                  = 10.8 mA
 Signal pin    driving tail, 2.4 mA at tt         1.44 µm × 2 mA/µm
                                                  = 2.88 mA
 VBIAS track   tail base currents, µA per cell    2.40 µm of Metal3
 ============  =================================  ==========================
 
+The buffer current is the tt operating point of *zt_buf_1 Operating Point*.
 Each cell is fed from a TopMetal1 stripe through a via stack in the
 routed block, so a rail carries the current of the cells next to that
 stack, split between the two rows that share it.

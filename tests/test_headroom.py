@@ -3,7 +3,6 @@
 # ============================================================================
 
 import pathlib
-import re
 import subprocess
 
 import pytest
@@ -62,6 +61,11 @@ def test_other_subcircuit_and_default_nx():
     assert other.devices == (headroom.Device("XQO", "VCC", "A", "Y", 1),)
 
 
+def test_instance_settings():
+    assert CELL.settings["XRT"] == {"w": "3.0e-6", "l": "6.96e-6", "m": "1", "b": "0"}
+    assert CELL.settings["XQS"] == {"nx": "2"}
+
+
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
     (".subckt zt_case A VCC VEE\nXQ VCC A E VEE npn13G2\n", "no .ends"),
@@ -92,16 +96,17 @@ def test_control_lines_map_ports_and_nodes():
     assert lines[0] == 'echo "headroom begin 4"'
     assert lines[-1] == 'echo "headroom end 4"'
 
-    start = lines.index("let hr_vc = 0")
+    start = lines.index("let hr1_vc = 0")
     assert lines[start:start + 6] == [
-        "let hr_vc = 0",
-        "let hr_vb = v(xdut.ef)",
-        "let hr_ve = v(xdut.tail)",
-        "let hr_ic = @q.xdut.xqs.qnpn13g2[ic]",
-        "let hr_ib = @q.xdut.xqs.qnpn13g2[ib]",
-        'echo "headroom device xqs $&hr_vc $&hr_vb $&hr_ve $&hr_ic $&hr_ib"',
+        "let hr1_vc = 0",
+        "let hr1_vb = v(xdut.ef)",
+        "let hr1_ve = v(xdut.tail)",
+        "let hr1_ic = @q.xdut.xqs.qnpn13g2[ic]",
+        "let hr1_ib = @q.xdut.xqs.qnpn13g2[ib]",
+        'echo "headroom device xqs $&hr1_vc $&hr1_vb $&hr1_ve $&hr1_ic $&hr1_ib"',
     ]
-    assert "let hr_vb = v(bias)" in lines
+    assert "let hr0_vc = v(vcc)" in lines
+    assert "let hr3_vb = v(bias)" in lines
     assert "let hr_bias = i(vbias)" in lines
 
 
@@ -265,18 +270,37 @@ def test_no_devices_fails():
 # Deck
 # ----------------------------------------------------------------------------
 
+BUFFER = headroom.parse_subcircuit("""
+.subckt zt_buf_1 A AN Y YN VBIAS VEE VCC
+XQT TAIL VBIAS ET VEE npn13G2 Nx=3
+XRT ET VEE VEE rppd w=2.5e-6 l=5.76e-6 m=1 b=0
+.ends
+""", "zt_buf_1")
+
+
 def test_deck_inputs_and_load():
     corner = spice.corners()["tt"]
-    high = headroom.buffer_deck(corner, "cell.spice", CELL, "a_high").splitlines()
-    low = headroom.buffer_deck(corner, "cell.spice", CELL, "a_low").splitlines()
+    high = headroom.buffer_deck(corner, "cell.spice", BUFFER, "a_high").splitlines()
+    low = headroom.buffer_deck(corner, "cell.spice", BUFFER, "a_low").splitlines()
     assert ".lib cornerHBT.lib hbt_typ" in high and ".temp 27" in high
     assert "va     a      0       dc 5.2" in high
     assert "van    an     0       dc 4.9" in high
     assert "va     a      0       dc 4.9" in low
     assert "van    an     0       dc 5.2" in low
-    assert "xload  y yn ly lyn rail vcc 0 zt_buf_1" in high
+    assert "xdut   a an y yn bias 0 vccdut zt_buf_1" in high
+    assert "xload  y yn ly lyn rail 0 vcc zt_buf_1" in high
+    assert "xqr    ref    ref     eref  0  npn13G2 Nx=3" in high
+    assert "xrr    eref   0       0     rppd w=2.5e-6 l=5.76e-6 m=1 b=0" in high
     with pytest.raises(HeadroomError, match="state"):
-        headroom.buffer_deck(corner, "cell.spice", CELL, "a_middle")
+        headroom.buffer_deck(corner, "cell.spice", BUFFER, "a_middle")
+    with pytest.raises(HeadroomError, match="needs zt_buf_1"):
+        headroom.buffer_deck(corner, "cell.spice", CELL, "a_high")
+
+
+def test_deck_needs_tail_resistor():
+    bare = BUFFER._replace(settings={"XQT": {"nx": "3"}})
+    with pytest.raises(HeadroomError, match="no w and l on XRT"):
+        headroom.buffer_deck(spice.corners()["tt"], "cell.spice", bare, "a_high")
 
 
 # ----------------------------------------------------------------------------
@@ -306,10 +330,8 @@ def test_tail_vce_by_hand(netlist, tmp_path):
                        tmp_path, "op")
     records = {record.name: record for record in headroom.parse_output(output, cell).records}
 
-    found = re.search(r"^XRT\s.*\bw=(\S+)\s+l=(\S+)", netlist.read_text(),
-                      re.MULTILINE | re.IGNORECASE)
-    assert found, "no XRT in the zt_buf_1 netlist"
-    tail_resistor = rppd_ohms(float(found.group(1)), float(found.group(2)))
+    width, length = headroom.tail_size(cell)
+    tail_resistor = rppd_ohms(float(width), float(length))
 
     # A high: the tail sits three VBE below A, which is at vdd
     tail = corner["vdd"] - sum(records[name].vbe for name in ("XQ1A", "XQ2A", "XQ3A"))

@@ -26,7 +26,7 @@ BENCH_TAG      = "opbench"
 ROW_FIELDS     = ("vc", "vb", "ve", "ic", "ib")
 
 Device         = collections.namedtuple("Device", "name collector base emitter nx")
-Subcircuit     = collections.namedtuple("Subcircuit", "name ports devices")
+Subcircuit     = collections.namedtuple("Subcircuit", "name ports devices settings")
 Record         = collections.namedtuple(
     "Record", "name nx base_net vc vb ve ic ib vce vcb vbe ic_per_emitter")
 OperatingPoint = collections.namedtuple("OperatingPoint", "records bias_current")
@@ -68,12 +68,13 @@ def _emitters(text, where):
 
 
 def parse_subcircuit(text, name):
-    """Ports and npn13G2 instances of subcircuit NAME in a SPICE netlist."""
+    """Ports, npn13G2 devices and instance settings of subcircuit NAME."""
     if text is None or not text.strip():
         raise HeadroomError("netlist is empty")
 
     ports = None
     devices = []
+    settings = {}
     for card in _cards(text):
         fields = card.split()
         keyword = fields[0].lower()
@@ -91,27 +92,28 @@ def parse_subcircuit(text, name):
         if not keyword.startswith("x"):
             continue
 
+        instance = fields[0].upper()
+        if instance in settings:
+            raise HeadroomError(f".subckt {name} names {fields[0]} twice")
+        settings[instance] = {key.lower(): value for key, value in
+                              (field.split("=", 1) for field in fields if "=" in field)}
+
         positional = [field for field in fields if "=" not in field]
         if positional[-1].lower() != MODEL:
             continue
         nodes = positional[1:-1]
         if len(nodes) != 4:
             raise HeadroomError(f"{fields[0]}: npn13G2 needs 4 nodes, found {len(nodes)}")
-        settings = dict(field.split("=", 1) for field in fields if "=" in field)
-        settings = {key.lower(): value for key, value in settings.items()}
-        nx = _emitters(settings.get("nx", "1"), fields[0])
+        nx = _emitters(settings[instance].get("nx", "1"), fields[0])
         devices.append(Device(fields[0], nodes[0], nodes[1], nodes[2], nx))
     else:
         if ports is None:
             raise HeadroomError(f"no .subckt {name} in netlist")
         raise HeadroomError(f".subckt {name} has no .ends")
 
-    names = [device.name.lower() for device in devices]
     if not devices:
         raise HeadroomError(f".subckt {name} holds no npn13G2")
-    if len(set(names)) != len(names):
-        raise HeadroomError(f".subckt {name} names a device twice")
-    return Subcircuit(name, ports, tuple(devices))
+    return Subcircuit(name, ports, tuple(devices), settings)
 
 
 def load_subcircuit(path, name):
@@ -149,16 +151,19 @@ def control_lines(subcircuit, instance, nets, bias_source):
     ports = {port.upper(): net for port, net in zip(subcircuit.ports, nets)}
     count = len(subcircuit.devices)
 
+    # Every device gets its own vectors, so a failed let cannot repeat the
+    # values of the device before it.
     lines = [f'echo "{TAG} begin {count}"']
-    for device in subcircuit.devices:
+    for index, device in enumerate(subcircuit.devices):
+        prefix = f"hr{index}"
         for field, net in (("vc", device.collector), ("vb", device.base),
                            ("ve", device.emitter)):
             vector = _node(net, ports, instance)
-            lines.append(f"let hr_{field} = {vector if vector else 0}")
+            lines.append(f"let {prefix}_{field} = {vector if vector else 0}")
         vector = device_vector(instance, device)
-        lines.append(f"let hr_ic = {vector}[ic]")
-        lines.append(f"let hr_ib = {vector}[ib]")
-        row = " ".join(f"$&hr_{field}" for field in ROW_FIELDS)
+        lines.append(f"let {prefix}_ic = {vector}[ic]")
+        lines.append(f"let {prefix}_ib = {vector}[ib]")
+        row = " ".join(f"$&{prefix}_{field}" for field in ROW_FIELDS)
         lines.append(f'echo "{TAG} device {device.name.lower()} {row}"')
     lines.append(f"let hr_bias = i({bias_source.lower()})")
     lines.append(f'echo "{TAG} bias $&hr_bias"')
@@ -296,12 +301,14 @@ BIAS_SOURCE    = "vbias"
 SWING          = 0.3      # V, input difference
 IREF           = 2.4e-3   # A, replica reference
 REPLICA_NX     = 3
-TAIL_W         = 3.0e-6   # m, tail degeneration, as in the cell
-TAIL_L         = 6.96e-6
+TAIL_RESISTOR  = "XRT"
 LOAD_W         = 3.0e-6   # m, loads of the fanout cell
 LOAD_L         = 1.175e-6
 STATES         = ("a_high", "a_low")
-DUT_NETS       = ("a", "an", "y", "yn", "bias", "vccdut", "0")
+DUT_NETS       = {"A": "a", "AN": "an", "Y": "y", "YN": "yn",
+                  "VBIAS": "bias", "VCC": "vccdut", "VEE": "0"}
+LOAD_NETS      = {"A": "y", "AN": "yn", "Y": "ly", "YN": "lyn",
+                  "VBIAS": "rail", "VCC": "vcc", "VEE": "0"}
 BENCH_FIELDS   = ("vbias", "swing", "cell", "supply")
 
 
@@ -314,8 +321,29 @@ def input_levels(corner, state):
     raise HeadroomError(f"unknown input state {state!r}")
 
 
+def _connect(subcircuit, nets):
+    try:
+        return [nets[port.upper()] for port in subcircuit.ports]
+    except KeyError as error:
+        raise HeadroomError(f"{subcircuit.name}: no bench net for port {error}") from None
+
+
+def tail_size(subcircuit):
+    """Width and length of the tail resistor, which the replica copies."""
+    values = subcircuit.settings.get(TAIL_RESISTOR)
+    if not values or "w" not in values or "l" not in values:
+        raise HeadroomError(f"{subcircuit.name}: no w and l on {TAIL_RESISTOR}")
+    return values["w"], values["l"]
+
+
 def buffer_deck(corner, netlist, subcircuit, state):
     """Operating-point deck of zt_buf_1 with a fanout-of-one load."""
+    if subcircuit.name != CELL or len(subcircuit.ports) != len(DUT_NETS):
+        raise HeadroomError(f"the buffer bench needs {CELL} with ports "
+                            f"{' '.join(DUT_NETS)}, not {subcircuit.name}")
+    dut = _connect(subcircuit, DUT_NETS)
+    load = _connect(subcircuit, LOAD_NETS)
+    width, length = tail_size(subcircuit)
     vdd = corner["vdd"]
     high, low = input_levels(corner, state)
     row = " ".join(f"$&ob_{field}" for field in BENCH_FIELDS)
@@ -335,20 +363,20 @@ van    an     0       dc {low:g}
 * bias replica
 iref   vcc    ref     dc {IREF:g}
 xqr    ref    ref     eref  0  npn13G2 Nx={REPLICA_NX}
-xrr    eref   0       0     rppd w={TAIL_W:g} l={TAIL_L:g} m=1 b=0
+xrr    eref   0       0     rppd w={width} l={length} m=1 b=0
 ebias  rail   0       ref   0  1
 {BIAS_SOURCE}  rail   bias    dc 0
 
 * device under test and fanout-of-one load
-{INSTANCE}   {' '.join(DUT_NETS)} {CELL}
-xload  y yn ly lyn rail vcc 0 {CELL}
+{INSTANCE}   {' '.join(dut)} {CELL}
+xload  {' '.join(load)} {CELL}
 xrly   vcc    ly      0     rppd w={LOAD_W:g} l={LOAD_L:g} m=1 b=0
 xrlyn  vcc    lyn     0     rppd w={LOAD_W:g} l={LOAD_L:g} m=1 b=0
 
 .control
 version -s
 op
-{control_lines(subcircuit, INSTANCE, DUT_NETS, BIAS_SOURCE)}
+{control_lines(subcircuit, INSTANCE, dut, BIAS_SOURCE)}
 let ob_vbias = v(bias)
 let ob_swing = v(y) - v(yn)
 let ob_cell = i(vdut)
