@@ -12,6 +12,7 @@ import textwrap
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from zatrim.report import describe_corner, simple_table  # noqa: E402
 from zatrim import ftsweep, spice  # noqa: E402
 
 RUNS    = ROOT / "build" / "runs" / "ft_density"
@@ -56,27 +57,6 @@ def kit_version():
 # ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
-
-def describe(corner):
-    if corner["hbt"] == corner["res"] == corner["cap"]:
-        models = f"the {corner['hbt']} HBT, resistor and capacitor models"
-    else:
-        models = (f"the {corner['hbt']} HBT, {corner['res']} resistor and "
-                  f"{corner['cap']} capacitor models")
-    return f"{models} with the {corner['process']} MOS models at {corner['temp']:g} °C"
-
-
-def simple_table(header, rows, numeric=()):
-    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        padded = [cell.rjust(width) if column in numeric else cell.ljust(width)
-                  for column, (cell, width) in enumerate(zip(cells, widths))]
-        return "  ".join(padded).rstrip()
-
-    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
-
 
 def peak_table(results):
     header = ("Corner", "Nx", "Peak fT (GHz)", "Ic at peak (mA)",
@@ -126,7 +106,7 @@ def document(corners, results, version, date):
         f"than {ftsweep.FLAT_LIMIT:.0%}.",
 
         "The two sign-off corners are used. Corner tt uses "
-        f"{describe(corners['tt'])}, and corner slow uses {describe(corners['slow'])}.",
+        f"{describe_corner(corners['tt'])}, and corner slow uses {describe_corner(corners['slow'])}.",
 
         "The peak fT and the collector current at the peak are given below for "
         "each corner and emitter count.",

@@ -13,6 +13,7 @@ import textwrap
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from zatrim.report import describe_corner, simple_table  # noqa: E402
 from zatrim import ftsweep, headroom, spice  # noqa: E402
 
 RUNS    = ROOT / "build" / "runs" / "op_check"
@@ -57,18 +58,6 @@ def run_state(corner, subcircuit, state):
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
-
-def simple_table(header, rows, numeric=()):
-    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        padded = [cell.rjust(width) if column in numeric else cell.ljust(width)
-                  for column, (cell, width) in enumerate(zip(cells, widths))]
-        return "  ".join(padded).rstrip()
-
-    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
-
 
 def label(name):
     # xschem prefixes every kit device with X, the schematic name follows it
@@ -122,16 +111,6 @@ def rule_table():
 # Document
 # ----------------------------------------------------------------------------
 
-def describe(corner):
-    if corner["hbt"] == corner["res"] == corner["cap"]:
-        models = f"the {corner['hbt']} HBT, resistor and capacitor models"
-    else:
-        models = (f"the {corner['hbt']} HBT, {corner['res']} resistor and "
-                  f"{corner['cap']} capacitor models")
-    return (f"{models} with the {corner['process']} MOS models at {corner['temp']:g} °C "
-            f"and vdd = {corner['vdd']:g} V")
-
-
 def findings(results):
     failures = [f"{TITLES[state]}, {failure}"
                 for state, result in results.items()
@@ -175,7 +154,7 @@ def document(corner, subcircuit, results, date):
         "voltage VCB of Q4A and Q4B.",
 
         f"The DC operating point is taken at corner {CORNER}, which uses "
-        f"{describe(corner)}. The inputs are forced by voltage sources, one at "
+        f"{describe_corner(corner, supply=True)}. The inputs are forced by voltage sources, one at "
         f"vdd and the other at vdd − {headroom.SWING:g} V, and both input states "
         "are run. Y and YN drive the inputs of a second zt_buf_1 as a "
         "fanout-of-one load, whose own outputs are loaded by rppd resistors "

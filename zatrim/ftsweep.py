@@ -130,25 +130,11 @@ echo "{POINT_TAG} {row}"
 # ----------------------------------------------------------------------------
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise FtSweepError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise FtSweepError(f"{where}: not finite: {text!r}")
-    return value
+    return spice.number(text, where, FtSweepError)
 
 
 def _tagged(text, tag):
-    if text is None or not text.strip():
-        raise FtSweepError("ngspice output is empty")
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if fields and fields[0] == tag:
-            rows.append((number, fields[1:]))
-    return rows
-
+    return spice.tagged(text, tag, FtSweepError)
 
 def parse_table(text, count):
     """Rows of one sweep, checked for framing, order and numbers."""
@@ -190,15 +176,7 @@ def load_table(path, count):
 
 def parse_point(text):
     """Operating-point row of the point deck as a dict."""
-    rows = _tagged(text, POINT_TAG)
-    if len(rows) != 1:
-        raise FtSweepError(f"expected one {POINT_TAG} row, found {len(rows)}")
-    number, fields = rows[0]
-    if len(fields) != len(POINT_FIELDS):
-        raise FtSweepError(f"line {number}: expected {len(POINT_FIELDS)} fields, "
-                           f"found {len(fields)}")
-    return {name: _number(field, f"line {number}")
-            for name, field in zip(POINT_FIELDS, fields)}
+    return spice.named_row(text, POINT_TAG, POINT_FIELDS, FtSweepError)
 
 
 def ngspice_version(text):

@@ -176,25 +176,11 @@ def control_lines(subcircuit, instance, nets, bias_source):
 # ----------------------------------------------------------------------------
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise HeadroomError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise HeadroomError(f"{where}: not finite: {text!r}")
-    return value
+    return spice.number(text, where, HeadroomError)
 
 
 def _tagged(text, tag):
-    if text is None or not text.strip():
-        raise HeadroomError("ngspice output is empty")
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if fields and fields[0] == tag:
-            rows.append((number, fields[1:]))
-    return rows
-
+    return spice.tagged(text, tag, HeadroomError)
 
 def measure(device, vc, vb, ve, ic, ib):
     return Record(device.name, device.nx, device.base, vc, vb, ve, ic, ib,
@@ -389,13 +375,5 @@ echo "{BENCH_TAG} {row}"
 
 def parse_bench(text):
     """Bias voltage, load-input swing and supply currents as a dict."""
-    rows = _tagged(text, BENCH_TAG)
-    if len(rows) != 1:
-        raise HeadroomError(f"expected one {BENCH_TAG} row, found {len(rows)}")
-    number, fields = rows[0]
-    if len(fields) != len(BENCH_FIELDS):
-        raise HeadroomError(f"line {number}: expected {len(BENCH_FIELDS)} fields, "
-                            f"found {len(fields)}")
-    return {name: _number(field, f"line {number}")
-            for name, field in zip(BENCH_FIELDS, fields)}
+    return spice.named_row(text, BENCH_TAG, BENCH_FIELDS, HeadroomError)
 

@@ -2,6 +2,7 @@
 # spice.py  Sign-off corners and single-thread ngspice runs
 # ============================================================================
 
+import math
 import os
 import pathlib
 import shutil
@@ -88,3 +89,41 @@ def run(deck, folder, name="run"):
         if lowered.startswith("error") or "fatal error" in lowered:
             raise SpiceError(f"{deck_path}: {line.strip()}")
     return result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Output parsing
+# ----------------------------------------------------------------------------
+
+def number(text, where, error=SpiceError):
+    """A finite float from one printed field, or ERROR."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: not finite: {text!r}")
+    return value
+
+
+def tagged(text, tag, error=SpiceError):
+    """(line number, fields) of every output line that starts with TAG."""
+    if text is None or not text.strip():
+        raise error("ngspice output is empty")
+    rows = []
+    for count, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if fields and fields[0] == tag:
+            rows.append((count, fields[1:]))
+    return rows
+
+
+def named_row(text, tag, names, error=SpiceError):
+    """The one row tagged TAG, as a dict of NAMES to numbers."""
+    rows = tagged(text, tag, error)
+    if len(rows) != 1:
+        raise error(f"expected one {tag} row, found {len(rows)}")
+    line, fields = rows[0]
+    if len(fields) != len(names):
+        raise error(f"line {line}: expected {len(names)} fields, found {len(fields)}")
+    return {name: number(field, f"line {line}", error) for name, field in zip(names, fields)}

@@ -1,0 +1,28 @@
+# ============================================================================
+# report.py  Tables and corner text for generated documents
+# ============================================================================
+
+
+def simple_table(header, rows, numeric=()):
+    """An RST simple table; columns in NUMERIC are right-aligned."""
+    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        padded = [cell.rjust(width) if column in numeric else cell.ljust(width)
+                  for column, (cell, width) in enumerate(zip(cells, widths))]
+        return "  ".join(padded).rstrip()
+
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule])
+
+
+def describe_corner(corner, supply=False):
+    if corner["hbt"] == corner["res"] == corner["cap"]:
+        models = f"the {corner['hbt']} HBT, resistor and capacitor models"
+    else:
+        models = (f"the {corner['hbt']} HBT, {corner['res']} resistor and "
+                  f"{corner['cap']} capacitor models")
+    text = f"{models} with the {corner['process']} MOS models at {corner['temp']:g} °C"
+    if supply:
+        text += f" and vdd = {corner['vdd']:g} V"
+    return text
