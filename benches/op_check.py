@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# op_check.py  zt_buf_1 operating point and headroom at tt
+# op_check.py  zt_buf_1 operating point and headroom over corners
 # ============================================================================
 
 import datetime
@@ -21,6 +21,8 @@ NETLIST = ROOT / "build" / "xschem" / f"{headroom.CELL}.spice"
 DOC     = ROOT / "doc" / f"{headroom.CELL}_op.rst"
 COMMAND = "python3 benches/op_check.py"
 CORNER  = "tt"
+COLD    = ("slow", -40.0, 4.94)
+PLAN_COLD_TAIL = 0.47   # V, the plan's schematic figure for the cold tail
 
 TITLES  = {"a_high": "A high", "a_low": "A low"}
 
@@ -42,8 +44,29 @@ def make_netlist():
         raise CheckError(f"make left no {target}")
 
 
-def run_state(corner, subcircuit, state):
-    folder = RUNS / state
+def conditions(corners):
+    """Nominal tt first, then every headroom temperature and supply per corner."""
+    temperatures, supplies = headroom.headroom_grid()
+    found = [(CORNER, corners[CORNER]["temp"], corners[CORNER]["vdd"])]
+    for name in corners:
+        for temp in temperatures:
+            for vdd in supplies:
+                found.append((name, temp, vdd))
+    return found
+
+
+def condition_name(condition):
+    name, temp, vdd = condition
+    return f"{name}_{temp:+g}C_{vdd:g}V".replace("+", "p").replace("-", "m")
+
+
+def condition_title(condition):
+    name, temp, vdd = condition
+    return f"{name}, {temp:g} °C, {vdd:g} V"
+
+
+def run_state(corner, subcircuit, state, folder):
+    folder = folder / state
     include = os.path.relpath(NETLIST, folder)
     output = spice.run(headroom.buffer_deck(corner, include, subcircuit, state), folder, "op")
     point = headroom.parse_output(output, subcircuit)
@@ -53,6 +76,18 @@ def run_state(corner, subcircuit, state):
         "verdict": headroom.judge(point),
         "version": ftsweep.ngspice_version(output),
     }
+
+
+def run_condition(corners, subcircuit, condition):
+    name, temp, vdd = condition
+    corner = dict(corners[name], temp=temp, vdd=vdd)
+    folder = RUNS / condition_name(condition)
+    return {state: run_state(corner, subcircuit, state, folder) for state in headroom.STATES}
+
+
+def tail_vce(results):
+    return min(record.vce for result in results.values()
+               for record in result["point"].records if label(record.name) == "QT")
 
 
 # ----------------------------------------------------------------------------
@@ -93,13 +128,35 @@ def summary_table(results):
     return simple_table(header, rows, numeric=(1, 3, 4, 5, 6, 7))
 
 
+def corner_table(sweep):
+    header = ("Condition", "VBIAS (V)", "Margin (mV)", "Set by", "Least VCE (mV)",
+              "Set by", "QT VCE (mV)", "Reversed", "Result")
+    rows = []
+    for condition, results in sweep.items():
+        margin = min((result["verdict"].margin_mv, label(result["verdict"].worst))
+                     for result in results.values())
+        least = min((result["verdict"].vce_min_mv, label(result["verdict"].least))
+                    for result in results.values())
+        vbias = min(result["bench"]["vbias"] for result in results.values())
+        failed = any(result["verdict"].failures for result in results.values())
+        rows.append((
+            condition_title(condition), f"{vbias:.4f}", f"{margin[0]:.1f}", margin[1],
+            f"{least[0]:.1f}", least[1], f"{tail_vce(results) * 1e3:.1f}",
+            str(max(result["verdict"].reversed for result in results.values())),
+            "fails" if failed else "passes"))
+    return simple_table(header, rows, numeric=(1, 2, 4, 6, 7))
+
+
 def rule_table():
     header = ("Quantity", "Limit", "Applies to")
     rows = [
         ("VCB", f"≤ {headroom.VCB_LIMIT:g} V", "every device"),
+        ("Reverse VEB", f"≤ {headroom.VEB_LIMIT:g} V", "every device"),
         ("VCE", f"≤ {headroom.VCE_LIMIT:g} V",
          f"conducting devices (Ic above {headroom.CONDUCTING * 1e6:g} µA per emitter)"),
-        ("Base current", "forward (Ib > 0)", "every device, off switch halves included"),
+        ("VCE", f"≥ {headroom.VCE_FLOOR:g} V", "conducting devices"),
+        ("Base current", f"not out of the base by more than {headroom.REVERSAL * 1e9:g} nA",
+         "every device, off switch halves included"),
         ("Collector current", f"≤ {headroom.SOURCE_LIMIT * 1e3:g} mA per emitter",
          "current sources (base on VBIAS)"),
         ("VBIAS port current", "from the bias rail into the cell", "the tested cell"),
@@ -133,14 +190,40 @@ def findings(results):
             "\n".join(f"* {failure}" for failure in failures)]
 
 
-def document(corner, subcircuit, results, date):
+def sweep_findings(sweep):
+    failures = [f"{condition_title(condition)}, {TITLES[state]}, {failure}"
+                for condition, results in sweep.items()
+                for state, result in results.items()
+                for failure in result["verdict"].failures]
+    margin = min(result["verdict"].margin_mv
+                 for results in sweep.values() for result in results.values())
+    least = min(result["verdict"].vce_min_mv
+                for results in sweep.values() for result in results.values())
+    cold = sweep[COLD]
+    cold_least = min(result["verdict"].vce_min_mv for result in cold.values())
+    text = (f"Over all conditions the worst margin is {margin:.1f} mV and the least "
+            f"conducting VCE is {least:.1f} mV. At the cold corner "
+            f"({condition_title(COLD)}) the tail QT keeps {tail_vce(cold):.3f} V and "
+            f"the least conducting VCE of the cell is {cold_least / 1e3:.3f} V, beside "
+            f"about {PLAN_COLD_TAIL:g} V that a schematic run of the plan gave for the tail.")
+    if not failures:
+        return [f"{text} Every rule is met at every condition."]
+    return [f"{text} The rule checks listed below fail.",
+            "\n".join(f"* {failure}" for failure in failures)]
+
+
+def document(corners, subcircuit, sweep, date):
+    corner = corners[CORNER]
+    nominal = sweep[(CORNER, corner["temp"], corner["vdd"])]
     width, length = (float(value) * 1e6 for value in headroom.tail_size(subcircuit))
-    vbias = {result["bench"]["vbias"] for result in results.values()}
-    version = next(iter(results.values()))["version"]
+    vbias = {result["bench"]["vbias"] for result in nominal.values()}
+    version = next(iter(nominal.values()))["version"]
+    temperatures, supplies = headroom.headroom_grid()
     provenance = simple_table(
         ("Item", "Value"),
         [("Command", f"``{COMMAND}``"), ("Simulator", version),
-         ("Corner", CORNER), ("Run date", date)])
+         ("Netlist", "xschem export of zt_buf_1 (schematic)"),
+         ("gmin", f"{headroom.GMIN:g} S"), ("Run date", date)])
 
     paragraphs = [
         "zt_buf_1 is a current-mode buffer in which Y follows A. The inputs A "
@@ -153,50 +236,67 @@ def document(corner, subcircuit, results, date):
         "and the divider RB1 and RB2 from VCC to the emitter of QD sets the base "
         "voltage VCB of Q4A and Q4B.",
 
-        f"The DC operating point is taken at corner {CORNER}, which uses "
-        f"{describe_corner(corner, supply=True)}. The inputs are forced by voltage sources, one at "
-        f"vdd and the other at vdd − {headroom.SWING:g} V, and both input states "
-        "are run. Y and YN drive the inputs of a second zt_buf_1 as a "
-        "fanout-of-one load, whose own outputs are loaded by rppd resistors "
-        f"(w = {headroom.LOAD_W * 1e6:g} µm, l = {headroom.LOAD_L * 1e6:g} µm) to VCC.",
+        "The inputs are forced by voltage sources, one at vdd and the other at "
+        f"vdd − {headroom.SWING:g} V, and both input states are run. Y and YN "
+        "drive the inputs of a second zt_buf_1 as a fanout-of-one load, whose own "
+        "outputs are loaded by rppd resistors "
+        f"(w = {headroom.LOAD_W * 1e6:g} µm, l = {headroom.LOAD_L * 1e6:g} µm) to VCC. "
+        f"Every run sets gmin to {headroom.GMIN:g} S, the ngspice default, which the "
+        "kit's .spiceinit leaves unchanged.",
 
         f"Until the bias cell exists, VBIAS comes from a replica of the tail. A "
         f"reference current of {headroom.IREF * 1e3:g} mA flows into a "
         f"diode-connected npn13G2 with Nx = {headroom.REPLICA_NX}, which is "
         f"degenerated by the same rppd as RT (w = {width:g} µm, l = {length:g} µm). "
-        "The base voltage of "
-        "the replica is copied to VBIAS by a unity-gain voltage-controlled source, "
-        "to avoid loading the replica with the base current of the two cells. "
-        f"VBIAS is {' and '.join(f'{value:.4f}' for value in sorted(vbias))} V.",
+        "The base voltage of the replica is copied to VBIAS by a unity-gain "
+        "voltage-controlled source, to avoid loading the replica with the base "
+        "current of the two cells. The reference is ideal, so the tail current "
+        "does not follow the supply as it will with zt_bias_1.",
 
         "Every npn13G2 of the tested cell is judged against the headroom rules "
         "given below.",
 
         rule_table(),
 
-        f"The margin of a device is the smaller of {headroom.VCB_LIMIT:g} V − VCB "
-        f"and, while it conducts, {headroom.VCE_LIMIT:g} V − VCE. The worst "
-        "margin is the least over all devices. A base current of exactly zero "
-        "counts as reversed. The VBIAS port current is measured by a 0 V source "
-        "from the bias rail and is positive when it flows into the cell. VCE is "
-        f"also compared with BVCEO ({headroom.BVCEO:g} V) for information, and "
-        "this comparison is not judged.",
+        f"The margin of a device is the least of {headroom.VCB_LIMIT:g} V − VCB, "
+        f"{headroom.VEB_LIMIT:g} V − VEB and, while it conducts, "
+        f"{headroom.VCE_LIMIT:g} V − VCE. The worst margin is the least over all "
+        "devices, and the least VCE is taken over the conducting devices only. "
+        "A reverse base current of up to 1 nA is leakage, whose sign the "
+        "simulator's gmin decides, and is not counted. The VBIAS port current "
+        "is measured by a 0 V source from the bias rail and is positive when it "
+        f"flows into the cell. VCE is also compared with BVCEO ({headroom.BVCEO:g} V) "
+        "for information, and this comparison is not judged.",
 
-        "The results of both input states are summarized below. The load swing "
-        "is V(Y) − V(YN) at the inputs of the load cell. The cell supply is the "
-        "current into the VCC port of the tested cell and includes the current "
-        "of its input resistor on the low input, which the forcing source sinks. "
-        "The bench supply also contains the load cell, its loads and the replica.",
+        "The rules are checked at both sign-off corners, at "
+        f"{' °C and '.join(f'{value:g}' for value in temperatures)} °C and with "
+        f"vdd at {' V and '.join(f'{value:g}' for value in supplies)} V, and at "
+        "the nominal tt point. The table below gives the worst of the two input "
+        "states at each condition. The QT VCE column is the tail source's own "
+        "collector-emitter voltage.",
 
-        summary_table(results),
+        corner_table(sweep),
     ]
-    paragraphs += findings(results)
+    paragraphs += sweep_findings(sweep)
 
-    for state, result in results.items():
+    paragraphs += [
+        f"At the nominal point (corner {CORNER}, {describe_corner(corner, supply=True)}) "
+        f"VBIAS is {' and '.join(f'{value:.4f}' for value in sorted(vbias))} V. The "
+        "results of both input states are summarized below. The load swing is "
+        "V(Y) − V(YN) at the inputs of the load cell. The cell supply is the "
+        "current into the VCC port of the tested cell and includes the current of "
+        "its input resistor on the low input, which the forcing source sinks. The "
+        "bench supply also contains the load cell, its loads and the replica.",
+
+        summary_table(nominal),
+    ]
+    paragraphs += findings(nominal)
+
+    for state, result in nominal.items():
         high, low = headroom.input_levels(corner, state)
         paragraphs += [
-            f"With {TITLES[state]} (A = {high:g} V, AN = {low:g} V), the devices of "
-            "the tested cell are at the operating points below.",
+            f"With {TITLES[state]} (A = {high:g} V, AN = {low:g} V) at the nominal "
+            "point, the devices of the tested cell are at the operating points below.",
             device_table(result),
         ]
 
@@ -225,40 +325,53 @@ zt_buf_1 Operating Point
 
 def main():
     try:
-        corner = spice.corners()[CORNER]
-    except KeyError:
-        print(f"op_check: no corner {CORNER} in the limits file", file=sys.stderr)
+        corners = spice.corners()
+        sweep_conditions = conditions(corners)
+    except (KeyError, spice.SpiceError, headroom.HeadroomError) as error:
+        print(f"op_check: no usable corners in the limits file: {error}", file=sys.stderr)
+        return 2
+    if COLD not in sweep_conditions:
+        print(f"op_check: the cold condition {COLD} is not in the headroom grid",
+              file=sys.stderr)
         return 2
 
     try:
         make_netlist()
         subcircuit = headroom.load_subcircuit(NETLIST, headroom.CELL)
-        results = {state: run_state(corner, subcircuit, state) for state in headroom.STATES}
+        sweep = {condition: run_condition(corners, subcircuit, condition)
+                 for condition in sweep_conditions}
     except (CheckError, spice.SpiceError, headroom.HeadroomError,
             ftsweep.FtSweepError) as error:
         print(f"op_check: {error}", file=sys.stderr)
         return 2
 
-    for state, result in results.items():
-        high, low = headroom.input_levels(corner, state)
+    nominal = sweep[sweep_conditions[0]]
+    for state, result in nominal.items():
+        high, low = headroom.input_levels(corners[CORNER], state)
         print(f"\n{TITLES[state]}  A = {high:g} V  AN = {low:g} V  "
               f"VBIAS = {result['bench']['vbias']:.4f} V")
         print(device_table(result))
     print()
-    print(summary_table(results))
+    print(corner_table(sweep))
 
-    margin = min(result["verdict"].margin_mv for result in results.values())
-    reversed_count = len({record.name for result in results.values()
-                          for record in result["point"].records if not record.ib > 0})
-    failures = [f"{TITLES[state]}: {failure}" for state, result in results.items()
+    results = [result for results in sweep.values() for result in results.values()]
+    margin = min(result["verdict"].margin_mv for result in results)
+    least = min(result["verdict"].vce_min_mv for result in results)
+    reversed_count = len({record.name for result in results
+                          for record in result["point"].records
+                          if headroom.reversed_base(record)})
+    failures = [f"{condition_title(condition)}, {TITLES[state]}: {failure}"
+                for condition, states in sweep.items()
+                for state, result in states.items()
                 for failure in result["verdict"].failures]
-    print(f"\nmargin_mv {margin:.1f}")
-    print(f"reversed  {reversed_count}")
+    print(f"\nmargin_mv  {margin:.1f}")
+    print(f"vce_min_mv {least:.1f}")
+    print(f"reversed   {reversed_count}")
     for failure in failures:
         print(f"FAIL {failure}")
 
     DOC.parent.mkdir(parents=True, exist_ok=True)
-    DOC.write_text(document(corner, subcircuit, results, datetime.date.today().isoformat()))
+    DOC.write_text(document(corners, subcircuit, sweep, datetime.date.today().isoformat()))
     print(f"wrote {os.path.relpath(DOC, ROOT)}")
     return 1 if failures else 0
 

@@ -6,7 +6,9 @@ Design Review
 ===========
 
 The plan was reviewed before any design work by reviewers who saw only the
-requirements and the plan. Each finding below gives the failing case, its
+requirements and the plan. Findings 13 to 19 come from two later readings
+of the changed plan and specification, each checked by the shortest run
+that shows it. Each finding below gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers
 it. Where nothing covers a finding yet, the row names its pending row in
 signoff/pending.
@@ -29,8 +31,9 @@ signoff/pending.
      - Every device obeys VCE ≤ 1.6 V while conducting, VCB ≤ 3.8 V and a
        forward base current. zt_buf_1 pulls its followers down with rppd
        resistors, so its only VBIAS load is the tail base.
-     - tt operating point of zt_buf_1 (*zt_buf_1 Operating Point*, run by
-       ``benches/op_check.py``). Over corners: pending rows
+     - Operating point of the zt_buf_1 schematic at both corners, −40 °C
+       and 125 °C, 4.94 V and 5.46 V (*zt_buf_1 Operating Point*, run by
+       ``benches/op_check.py``). As signed-off rows: pending
        zatrim:spec:headroom_margin and zatrim:spec:headroom_reversal.
    * - 2
      - The off switch half and the on common-base device span three VBE,
@@ -40,8 +43,9 @@ signoff/pending.
        base current, and the supply is −5.2 V. VCB is set 0.73 VBE below
        VCC, which kept the off switch half at 1.47 V or less and its base
        current forward at −40 °C in a schematic trial.
-     - tt operating point of zt_buf_1. Over corners: pending rows
-       zatrim:spec:headroom_margin and zatrim:spec:headroom_reversal.
+     - Operating point of zt_buf_1 over corners, as for finding 1. As
+       signed-off rows: pending zatrim:spec:headroom_margin and
+       zatrim:spec:headroom_reversal.
    * - 3
      - The selector did not fit a −4.0 V supply: with two clock follower
        pairs its tail had 0.36 V at −40 °C wcs.
@@ -73,7 +77,7 @@ signoff/pending.
        dropped 6 mV to 54 mV against 0.25 V of degeneration, moving tail
        currents by 4 % to 17 %.
      - serious
-     - 1.5 V of degeneration (RT drops 1.5 V at tt), a 2.40 µm VBIAS
+     - 1.4 V of degeneration (RT drops 1.4 V at tt), a 2.40 µm VBIAS
        track, TopMetal2 straps every 50 µm, and a stated fanout per bias
        cell.
      - Pending: zatrim:spec:rail_drop_vee, zatrim:spec:rail_drop_vbias
@@ -105,15 +109,16 @@ signoff/pending.
      - moderate
      - Current sources run at ≤ 1.2 mA per emitter. QT has three emitters
        at 0.8 mA each.
-     - tt operating point of zt_buf_1, which prints current per emitter.
+     - Operating point of zt_buf_1 over corners, which prints current per
+       emitter.
    * - 11
      - Holding both the on switch and the on common-base device below
        1.4 V left a 60 mV window for the common-base base level.
      - moderate
      - The limit is 1.6 V, and VCB is made in the cell from VCC by the
        divider RB1 and RB2.
-     - tt operating point of zt_buf_1. Over corners: pending row
-       zatrim:spec:headroom_margin.
+     - Operating point of zt_buf_1 over corners. As a signed-off row:
+       pending zatrim:spec:headroom_margin.
    * - 12
      - The tap-spacing rule rejected an interpolator that stayed monotonic
        at twice its edge time.
@@ -121,3 +126,70 @@ signoff/pending.
      - The rule is removed; monotonicity and the largest step are judged
        by benches.
      - Pending: zatrim:spec:pdly_monotonic.
+   * - 13
+     - With a weight switch of zt_pdly_1 off, the npn13G2 above it follows
+       VBIAS and lifts the drain of the thin-oxide switch to 1.834 V at tt
+       and 27 °C, past its 1.32 V rating, while logic and delay still pass.
+     - serious
+     - An sg13_hv_nmos cascode above each switch, its gate on VCAS from an
+       rppd divider on VBIAS. In the same run the cascode held the switch
+       at 0.727 V and took 1.136 V itself.
+     - ``benches/review_cases.py``, case 1. The MOS row waits for
+       zt_pdly_1: pending zatrim:spec:headroom_mos.
+   * - 14
+     - A selector tail on VBIAS below the selector's stack kept 0.068 V of
+       VCE and 0.94 mA of 1.6 mA at slow, −40 °C and 4.94 V, and drew
+       602 µA from VBIAS. At tt, 27 °C and 5.2 V it kept 0.255 V.
+     - serious
+     - The selector's tails run from a level VSB made in the cell with about
+       0.7 V of degeneration (*zatrim Cell Specification*, section 6.2).
+     - ``benches/review_cases.py``, case 2. The selector is not drawn:
+       pending zatrim:lvs:zt_sel21_1 and its other rows.
+   * - 15
+     - Every headroom row was an upper limit or a sign, so a tail starved to
+       0.087 V at slow, −40 °C and 4.94 V passed with a margin of 1512.7 mV
+       and no reversed base current.
+     - serious
+     - The headroom check reports the least VCE of every conducting device,
+       and the locked row headroom_saturation holds it at or above 0.3 V.
+       The margin also takes the reverse emitter-base limit of 1.0 V.
+     - ``benches/review_cases.py``, case 3, where the floor fails the
+       starved tail. Tests at 299 mV and 301 mV, and at 0.99 V and 1.01 V of
+       reverse VEB, in ``tests/test_headroom.py``. As a signed-off row:
+       pending zatrim:spec:headroom_saturation.
+   * - 16
+     - Feeding the selector's bias diode from a VBIAS source put two sinks
+       on one node, which collapsed the selector's currents and loaded
+       VBIAS.
+     - serious
+     - The diode is fed from VCC through an rppd resistor, with a follower
+       whose collector returns to VCC through a resistor.
+     - The selector is not drawn: pending zatrim:lvs:zt_sel21_1 and its
+       other rows. Its DC bench comes with its schematic.
+   * - 17
+     - A 5-bit weight unit of 77 µA runs far below the replica's density,
+       so its emitter sits higher and its VCE fell to 0.284 V when cold with
+       1.5 V of degeneration.
+     - serious
+     - Every VBIAS tail has about 1.4 V of degeneration. RT of zt_buf_1 is
+       now w 2.5 µm, l 5.35 µm, and its tail keeps 0.473 V at slow,
+       −40 °C and 4.94 V.
+     - ``benches/op_check.py`` for zt_buf_1. The weight bank waits for
+       zt_pdly_1: pending zatrim:spec:headroom_saturation.
+   * - 18
+     - The idle pair of the interpolator shows reverse base currents of
+       picoamperes whose sign gmin decides, which would fail a correct
+       cell at every corner.
+     - moderate
+     - A reversal counts only above 1 nA out of the base, and every bench
+       states its gmin.
+     - Tests at 0.9 nA and 1.1 nA in ``tests/test_headroom.py``. The MOS row
+       at two gmin values: pending zatrim:spec:headroom_mos.
+   * - 19
+     - A thin-oxide cascode conducts above 1.32 V for 13 ps to 0.54 ns after
+       a code step, while its drain discharges, which no DC row sees.
+     - moderate
+     - The cascode is an sg13_hv_nmos (*zatrim Cell Specification*, section
+       6.1).
+     - A code-step transient in the MOS row, which waits for zt_pdly_1:
+       pending zatrim:spec:headroom_mos.

@@ -45,11 +45,31 @@ tt      tt    typ                         5.20 V  27 °C   1.20 V
 slow    ss    wcs                         4.94 V  125 °C  1.08 V
 ======  ====  ==========================  ======  ======  =======
 
-Headroom is also checked at −40 °C and 125 °C with vdd at 4.94 V and
-5.46 V. Every device must keep its collector-base voltage at or below
-3.8 V, its collector-emitter voltage at or below 1.6 V while it conducts,
-and a forward base current. The net current at the VBIAS port of every
-cell must be drawn from the bias cell.
+Headroom is also checked at both corners at −40 °C and 125 °C, with vdd at
+4.94 V and 5.46 V. The rules that every device must meet are listed below.
+
+=====================================  ====================================
+Quantity                               Limit
+=====================================  ====================================
+VCB, every npn13G2                     ≤ 3.8 V
+Reverse VEB, every npn13G2             ≤ 1.0 V
+VCE, every conducting npn13G2          ≤ 1.6 V and ≥ 0.3 V
+Base current, every npn13G2            not out of the base by more than
+                                       1 nA
+Collector current, current sources     ≤ 1.2 mA per emitter
+Net current at a VBIAS port            drawn from the bias cell
+\|VGS\|, \|VGD\|, \|VDS\|, sg13_lv_nmos  ≤ 1.32 V
+and sg13_lv_pmos
+\|VGS\|, \|VGD\|, \|VDS\|, sg13_hv_nmos  ≤ 3.63 V
+=====================================  ====================================
+
+A device conducts when its collector current exceeds 10 µA per emitter. A
+reverse base current below 1 nA is leakage, whose sign the simulator's gmin
+decides. The MOS limits hold for every code of zt_pdly_1 with VDD at vlogic
+and with VDD at VEE, through a step between codes, and at gmin of 1e-12 and
+1e-15, because an off stack divides by leakage. Every bench states its gmin.
+BVCEO (1.4 V minimum) is reported beside each VCE and is not binding,
+because every device is driven from a low-impedance base.
 
 3  Row Template
 ===============
@@ -155,7 +175,7 @@ the input, two emitter-follower pairs, a current switch and a common-base
 output stage. The first followers are pulled down by rppd resistors. The
 second followers return their collectors through the diode-connected QD, so
 their collector-emitter voltage stays near one VBE. The tail source QT has
-its base on VBIAS and about 1.5 V of rppd degeneration. The common-base
+its base on VBIAS and about 1.4 V of rppd degeneration. The common-base
 bases sit on VCB, made by the divider RB1 and RB2 between VCC and the QD
 emitter, so VCB tracks 0.73 VBE below VCC.
 
@@ -195,7 +215,7 @@ R2A/B    rppd      w 2.5 µm, l 12.36 µm      2.4 mA
 QD       npn13G2   Nx 2                      4.8 mA
 Q3A/B    npn13G2   Nx 1                      2.4 mA on
 QT       npn13G2   Nx 3                      2.4 mA
-RT       rppd      w 2.5 µm, l 5.76 µm       2.4 mA
+RT       rppd      w 2.5 µm, l 5.35 µm       2.4 mA
 Q4A/B    npn13G2   Nx 1                      2.4 mA on
 RB1      rppd      w 0.5 µm, l 6.89 µm       0.2 mA
 RB2      rppd      w 0.5 µm, l 1.81 µm       0.2 mA
@@ -210,19 +230,82 @@ swing of 300 mV single-ended (600 mVppd).
 Until the bias cell is drawn, the benches set VBIAS with a replica: an
 ideal 2.4 mA reference into a diode-connected npn13G2 of three emitters with
 the same degeneration as RT, whose base voltage drives VBIAS through a
-unity-gain source. The values it gives are listed below.
+unity-gain source. The values it gives at the corners' own temperatures
+are listed below.
 
 ======  ============  =========
 Corner  Reference     VBIAS
 ======  ============  =========
-tt      2.4 mA        2.363 V
-slow    2.4 mA        2.470 V
+tt      2.4 mA        2.261 V
+slow    2.4 mA        2.353 V
 ======  ============  =========
 
-The tt operating point of every device is listed in *zt_buf_1 Operating
-Point*.
+The operating point of every device, and the headroom over both corners,
+−40 °C and 125 °C, and 4.94 V and 5.46 V, are listed in *zt_buf_1 Operating
+Point*. The tail QT keeps 0.473 V of VCE at slow, −40 °C and 4.94 V, the
+least of any conducting device.
 
-5  Specification Rows
+5  Extraction
+=============
+
+Every cell is characterised on the netlist that ``signoff extract`` writes
+from its layout with Magic. The current-mode cells are extracted with wire
+resistance (``parasitics = "rc"``), because a few ohms in a resistor foot or
+an emitter wire matter at 5 ps. Magic adds no resistance to the wires that
+reach an npn13G2 terminal, so the wiring at the collector, base and emitter
+of each device is modelled by its capacitance alone.
+
+6  Rules for Cells Not Drawn Yet
+================================
+
+6.1  Programmable Delay zt_pdly_1
+---------------------------------
+
+Each weight source of the interpolator reaches its degeneration resistor
+through an sg13_hv_nmos cascode above an sg13_lv_nmos switch at VEE. An off
+switch carries only leakage, so the npn13G2 above it follows VBIAS and lifts
+the drain. Without a cascode the drain of an off thin-oxide switch rises past
+its 1.32 V rating (1.83 V in the run of section 6.3). The cascode gate sits
+on VCAS, made by an rppd divider on VBIAS inside the cell, and VCAS does not
+depend on VDD, so the stack stays split when VDD is absent. The cascode is a
+thick-oxide device because a thin one conducts above 1.32 V for tens of
+picoseconds while its drain discharges after a code step. N, the unit size
+and the tail current are chosen with the headroom rules over every code at
+−40 °C before the layout.
+
+6.2  Clocked Selector zt_sel21_1
+--------------------------------
+
+A tail on VBIAS has its emitter about 1.4 V above VEE, which leaves the
+selector's tail no room below its transadmittance stages when cold. The
+selector's tails therefore run from a level VSB made inside the cell: an
+rppd resistor from VCC feeds a diode-connected npn13G2 with about 0.7 V of
+rppd degeneration, and a follower, whose collector returns to VCC through a
+resistor, supplies the base currents and drives VSB. The selector draws no
+current from VBIAS. Its headroom is run on its schematic before its layout
+is drawn.
+
+6.3  Runs Behind These Rules
+----------------------------
+
+The shortest runs that show each rule is needed are made by
+``python3 benches/review_cases.py`` with gmin of 1e-12. Their results are
+listed below.
+
+=============================  ================  =========================
+Case                           Condition         Result
+=============================  ================  =========================
+Off weight switch, no          tt, 27 °C, 5.2 V  switch VDS 1.834 V
+cascode
+Off weight switch, hv          tt, 27 °C, 5.2 V  switch VDS 0.727 V,
+cascode at 1.1 V                                 cascode VDS 1.136 V
+Selector tail on VBIAS         slow, −40 °C,     tail VCE 0.068 V,
+                               4.94 V            0.94 mA of 1.6 mA,
+                                                 602 µA drawn from VBIAS
+Selector tail on VBIAS         tt, 27 °C, 5.2 V  tail VCE 0.255 V
+=============================  ================  =========================
+
+7  Specification Rows
 =====================
 
 The project's own rows in the sign-off configuration hold the limits
@@ -262,5 +345,5 @@ demo_error          timing error at the best code over that at   ≤ 0.5
                     code 0
 ==================  ===========================================  ==========
 
-The 15 mV drops cost 1 % of tail current against 1.5 V of degeneration.
+The 15 mV drops cost 1.05 % of tail current against 1.4 V of degeneration.
 The headroom rows of section 2 are the locked specification's own.

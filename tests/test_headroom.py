@@ -152,6 +152,9 @@ def test_empty_output_fails():
     ("short.out", "expected 4 device rows"),
     ("no_bias.out", "expected 4 device rows"),
     ("wrong_order.out", "expected device xqs"),
+    ("garbled_ib.out", "not a number"),
+    ("missing_ib.out", "expected 7 fields"),
+    ("garbled_ve.out", "not a number"),
 ])
 def test_garbled_output_fails(name, message):
     with pytest.raises(HeadroomError, match=message):
@@ -216,12 +219,86 @@ def test_conduction_threshold():
 def test_reversed_base_current_fails():
     result = verdict("reversed.out")
     assert result.reversed == 1
-    assert len(result.failures) == 1 and "XQN: base current" in result.failures[0]
+    assert len(result.failures) == 1 and "XQN: base current -1.100e-09" in result.failures[0]
 
 
-def test_zero_base_current_is_reversed():
-    result = headroom.judge(changed(2, ib=0.0))
-    assert result.reversed == 1 and len(result.failures) == 1
+def test_leakage_base_current_passes():
+    result = verdict("leakage.out")
+    assert result.reversed == 0 and result.failures == []
+    assert headroom.judge(changed(2, ib=-2e-12)).reversed == 0
+    assert headroom.judge(changed(2, ib=0.0)).reversed == 0
+
+
+def test_reversal_threshold():
+    assert headroom.judge(changed(2, ib=-0.9e-9)).reversed == 0
+    over = headroom.judge(changed(2, ib=-1.1e-9))
+    assert over.reversed == 1 and len(over.failures) == 1
+
+
+# ----------------------------------------------------------------------------
+# Least conducting VCE
+# ----------------------------------------------------------------------------
+
+def test_least_vce_of_pass():
+    result = verdict("pass.out")
+    assert result.least == "XQF"
+    assert result.vce_min_mv == pytest.approx(900)
+
+
+def test_least_vce_just_under_fails():
+    result = headroom.judge(changed(0, ve=4.901))
+    assert result.vce_min_mv == pytest.approx(299)
+    assert len(result.failures) == 1 and "XQF: VCE 0.299 V below 0.3 V" in result.failures[0]
+
+
+def test_least_vce_just_over_passes():
+    result = headroom.judge(changed(0, ve=4.899))
+    assert result.vce_min_mv == pytest.approx(301)
+    assert result.failures == []
+
+
+def test_least_vce_first():
+    result = verdict("least_first.out")
+    assert result.least == "XQF"
+    assert result.vce_min_mv == pytest.approx(500)
+
+
+def test_least_vce_second():
+    result = verdict("least_second.out")
+    assert result.least == "XQT"
+    assert result.vce_min_mv == pytest.approx(500)
+
+
+def test_least_vce_skips_off_devices():
+    result = headroom.judge(changed(2, vc=2.65))
+    assert result.least == "XQF"
+    assert result.failures == []
+
+
+def test_no_conducting_device_fails():
+    rows = [list(row) for row in BASE]
+    for row in rows:
+        row[headroom.ROW_FIELDS.index("ic")] = 1e-9
+    with pytest.raises(HeadroomError, match="no conducting device"):
+        headroom.judge(point(rows))
+
+
+# ----------------------------------------------------------------------------
+# Reverse emitter-base voltage
+# ----------------------------------------------------------------------------
+
+def test_reverse_veb_just_over_fails():
+    result = headroom.judge(changed(2, vb=1.54))
+    assert len(result.failures) == 1 and "XQN: reverse VEB 1.010 V" in result.failures[0]
+    assert result.worst == "XQN"
+    assert result.margin_mv == pytest.approx(-10)
+
+
+def test_reverse_veb_just_under_passes():
+    result = headroom.judge(changed(2, vb=1.56))
+    assert result.failures == []
+    assert result.worst == "XQN"
+    assert result.margin_mv == pytest.approx(10)
 
 
 def test_current_source_over_fails():
@@ -254,16 +331,37 @@ def test_worst_margin_second():
     assert result.margin_mv == pytest.approx(100)
 
 
-def test_vcb_margin_below_vce_margin():
-    # XQT: VCE margin 100 mV, VCB margin 80 mV
-    result = headroom.judge(changed(3, vc=3.0, vb=-0.72, ve=1.5))
-    assert result.worst == "XQT"
+def test_vcb_margin_below_veb_margin():
+    # XQN off: VCB margin 80 mV, reverse VEB margin 380 mV
+    result = headroom.judge(changed(2, vb=1.18, ve=1.8))
+    assert result.worst == "XQN"
     assert result.margin_mv == pytest.approx(80)
 
 
 def test_no_devices_fails():
     with pytest.raises(HeadroomError, match="no devices"):
         headroom.judge(headroom.OperatingPoint((), 1e-6))
+
+
+# ----------------------------------------------------------------------------
+# Headroom grid
+# ----------------------------------------------------------------------------
+
+def test_grid_of_the_locked_row():
+    assert headroom.headroom_grid() == ((-40.0, 125.0), (4.94, 5.46))
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[spec]]\nname = "other"\n', "no spec row headroom_margin"),
+    ('[[spec]]\nname = "headroom_margin"\n', "no temp and vdd"),
+    ('[[spec]]\nname = "headroom_margin"\nat = {temp = [-40], vdd = "high"}\n',
+     "no temp and vdd"),
+])
+def test_grid_of_a_bad_file_fails(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(HeadroomError, match=message):
+        headroom.headroom_grid(path)
 
 
 # ----------------------------------------------------------------------------
@@ -291,6 +389,7 @@ def test_deck_inputs_and_load():
     assert "xload  y yn ly lyn rail 0 vcc zt_buf_1" in high
     assert "xqr    ref    ref     eref  0  npn13G2 Nx=3" in high
     assert "xrr    eref   0       0     rppd w=2.5e-6 l=5.76e-6 m=1 b=0" in high
+    assert ".option gmin=1e-12" in high
     with pytest.raises(HeadroomError, match="state"):
         headroom.buffer_deck(corner, "cell.spice", BUFFER, "a_middle")
     with pytest.raises(HeadroomError, match="needs zt_buf_1"):

@@ -3,9 +3,9 @@
 # ============================================================================
 
 import collections
-import math
 import pathlib
 import re
+import tomllib
 
 from zatrim import spice
 
@@ -14,10 +14,15 @@ from zatrim import spice
 # ----------------------------------------------------------------------------
 
 VCB_LIMIT      = 3.8      # V, every device
+VEB_LIMIT      = 1.0      # V, reverse emitter-base, every device
 VCE_LIMIT      = 1.6      # V, conducting devices
+VCE_FLOOR      = 0.3      # V, conducting devices
 BVCEO          = 1.4      # V, reported only
 CONDUCTING     = 10e-6    # A per emitter, least Ic of a conducting device
+REVERSAL       = 1e-9     # A out of the base, least reverse current counted
 SOURCE_LIMIT   = 1.2e-3   # A per emitter, devices with the base on the bias net
+GMIN           = 1e-12    # S, ngspice default, which the kit's .spiceinit keeps
+VBIAS_GUESS    = 2.3      # V, nodeset of the replica, a starting point only
 
 MODEL          = "npn13g2"
 KIT_INSTANCE   = "qnpn13g2"
@@ -30,11 +35,27 @@ Subcircuit     = collections.namedtuple("Subcircuit", "name ports devices settin
 Record         = collections.namedtuple(
     "Record", "name nx base_net vc vb ve ic ib vce vcb vbe ic_per_emitter")
 OperatingPoint = collections.namedtuple("OperatingPoint", "records bias_current")
-Verdict        = collections.namedtuple("Verdict", "margin_mv worst reversed failures margins")
+Verdict        = collections.namedtuple(
+    "Verdict", "margin_mv worst reversed vce_min_mv least failures margins")
 
 
 class HeadroomError(RuntimeError):
     pass
+
+
+def headroom_grid(path=spice.LIMITS, row="headroom_margin"):
+    """Temperatures and supplies of the locked headroom row."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    for entry in table.get("spec", []):
+        if entry.get("name") == row:
+            at = entry.get("at", {})
+            try:
+                return (tuple(float(value) for value in at["temp"]),
+                        tuple(float(value) for value in at["vdd"]))
+            except (KeyError, TypeError, ValueError):
+                raise HeadroomError(f"{row} in {path} has no temp and vdd lists") from None
+    raise HeadroomError(f"no spec row {row} in {path}")
 
 
 # ----------------------------------------------------------------------------
@@ -238,30 +259,45 @@ def conducting(record):
     return record.ic_per_emitter > CONDUCTING
 
 
+def reversed_base(record):
+    # A reverse base current under 1 nA is leakage, and gmin decides its sign
+    return record.ib < -REVERSAL
+
+
 def margin_mv(record):
-    """Least margin of one device to its VCB and, when on, VCE limit."""
-    margin = VCB_LIMIT - record.vcb
+    """Least margin of one device to its VCB, reverse VEB and, when on, VCE limit."""
+    margin = min(VCB_LIMIT - record.vcb, VEB_LIMIT + record.vbe)
     if conducting(record):
         margin = min(margin, VCE_LIMIT - record.vce)
     return margin * 1e3
 
 
 def judge(point, bias_net="VBIAS"):
-    """Worst margin, its device, the reversed count and every broken rule."""
+    """Worst margin, least conducting VCE, the reversed count and every broken rule."""
     if not point.records:
         raise HeadroomError("no devices to judge")
+    on = [record for record in point.records if conducting(record)]
+    if not on:
+        raise HeadroomError("no conducting device, so no least VCE")
 
     failures = []
     reversed_count = 0
     for record in point.records:
         if record.vcb > VCB_LIMIT:
             failures.append(f"{record.name}: VCB {record.vcb:.3f} V above {VCB_LIMIT:g} V")
+        if -record.vbe > VEB_LIMIT:
+            failures.append(f"{record.name}: reverse VEB {-record.vbe:.3f} V above "
+                            f"{VEB_LIMIT:g} V")
         if conducting(record) and record.vce > VCE_LIMIT:
             failures.append(f"{record.name}: VCE {record.vce:.3f} V above {VCE_LIMIT:g} V "
                             f"while conducting")
-        if not record.ib > 0:
+        if conducting(record) and record.vce < VCE_FLOOR:
+            failures.append(f"{record.name}: VCE {record.vce:.3f} V below {VCE_FLOOR:g} V "
+                            f"while conducting")
+        if reversed_base(record):
             reversed_count += 1
-            failures.append(f"{record.name}: base current {record.ib:.3e} A is not forward")
+            failures.append(f"{record.name}: base current {record.ib:.3e} A, reversed by "
+                            f"more than {REVERSAL * 1e9:g} nA")
         if (record.base_net.upper() == bias_net.upper()
                 and record.ic_per_emitter > SOURCE_LIMIT):
             failures.append(f"{record.name}: current source at "
@@ -273,8 +309,9 @@ def judge(point, bias_net="VBIAS"):
 
     margins = [margin_mv(record) for record in point.records]
     worst = min(range(len(margins)), key=margins.__getitem__)
+    least = min(on, key=lambda record: record.vce)
     return Verdict(margins[worst], point.records[worst].name, reversed_count,
-                   failures, margins)
+                   least.vce * 1e3, least.name, failures, margins)
 
 
 # ----------------------------------------------------------------------------
@@ -358,6 +395,12 @@ ebias  rail   0       ref   0  1
 xload  {' '.join(load)} {CELL}
 xrly   vcc    ly      0     rppd w={LOAD_W:g} l={LOAD_L:g} m=1 b=0
 xrlyn  vcc    lyn     0     rppd w={LOAD_W:g} l={LOAD_L:g} m=1 b=0
+
+.option gmin={GMIN:g}
+
+* The op at tt, 125 C and 4.94 V finds no solution from a cold start, so
+* the replica nodes get a starting point. The solution does not depend on it.
+.nodeset v(ref)={VBIAS_GUESS:g} v(bias)={VBIAS_GUESS:g}
 
 .control
 version -s

@@ -78,7 +78,7 @@ def draw(output):
     q3a = npn(cell, "Q3A", 1, COLUMN_3, ROW_A)
     q3b = npn(cell, "Q3B", 1, COLUMN_3, ROW_B)
     qt = npn(cell, "QT", 3, COLUMN_3, ROW_C)
-    rt = resistor(cell, "RT", 2.5, 5.76, 47.60, RESISTOR_FOOT)
+    rt = resistor(cell, "RT", 2.5, 5.35, 47.60, RESISTOR_FOOT)
 
     q4a = npn(cell, "Q4A", 1, COLUMN_4, ROW_A)
     q4b = npn(cell, "Q4B", 1, COLUMN_4, ROW_B)

@@ -18,7 +18,7 @@ The kit is built and checked with the following tools, which must be on the PATH
 | Python 3.11 with numpy, scipy and pytest | benches, writers and tests (`requirements.txt`) |
 | `signoff` | the sign-off command |
 
-The brief names Magic or klayout-pex for parasitics. klayout-pex is served for Python 3.12 only, so Magic, as run by `signoff extract`, is used.
+Parasitics can be extracted by Magic or by klayout-pex. The package registry serves klayout-pex only for Python 3.12 and newer, while the project's tools run on Python 3.11, so klayout-pex is not used. Every cell is extracted by Magic through `signoff extract`, and the current-mode cells with wire resistance (`parasitics = "rc"`). Magic adds no resistance to the wires that reach an npn13G2 terminal.
 
 ## Sign-off
 
