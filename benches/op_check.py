@@ -79,10 +79,21 @@ def run_state(corner, subcircuit, state, folder):
 
 
 def run_condition(corners, subcircuit, condition):
-    name, temp, vdd = condition
-    corner = dict(corners[name], temp=temp, vdd=vdd)
+    corner = spice.corner_at(corners, *condition)
     folder = RUNS / condition_name(condition)
     return {state: run_state(corner, subcircuit, state, folder) for state in headroom.STATES}
+
+
+def totals(sweep):
+    """Worst margin, least conducting VCE and every failure over the sweep."""
+    results = [result for states in sweep.values() for result in states.values()]
+    margin = min(result["verdict"].margin_mv for result in results)
+    least = min(result["verdict"].vce_min_mv for result in results)
+    failures = [(f"{condition_title(condition)}, {TITLES[state]}", failure)
+                for condition, states in sweep.items()
+                for state, result in states.items()
+                for failure in result["verdict"].failures]
+    return margin, least, failures
 
 
 def tail_vce(results):
@@ -187,18 +198,11 @@ def findings(results):
     if not failures:
         return [f"Every rule is met in both input states. {sentence}"]
     return [f"The cell fails {len(failures)} rule checks, listed below. {sentence}",
-            "\n".join(f"* {failure}" for failure in failures)]
+            bullets(failures)]
 
 
 def sweep_findings(sweep):
-    failures = [f"{condition_title(condition)}, {TITLES[state]}, {failure}"
-                for condition, results in sweep.items()
-                for state, result in results.items()
-                for failure in result["verdict"].failures]
-    margin = min(result["verdict"].margin_mv
-                 for results in sweep.values() for result in results.values())
-    least = min(result["verdict"].vce_min_mv
-                for results in sweep.values() for result in results.values())
+    margin, least, failures = totals(sweep)
     cold = sweep[COLD]
     cold_least = min(result["verdict"].vce_min_mv for result in cold.values())
     text = (f"Over all conditions the worst margin is {margin:.1f} mV and the least "
@@ -209,7 +213,11 @@ def sweep_findings(sweep):
     if not failures:
         return [f"{text} Every rule is met at every condition."]
     return [f"{text} The rule checks listed below fail.",
-            "\n".join(f"* {failure}" for failure in failures)]
+            bullets(f"{where}, {failure}" for where, failure in failures)]
+
+
+def bullets(items):
+    return "\n".join(f"* {item}" for item in items)
 
 
 def document(corners, subcircuit, sweep, date):
@@ -354,21 +362,16 @@ def main():
     print()
     print(corner_table(sweep))
 
-    results = [result for results in sweep.values() for result in results.values()]
-    margin = min(result["verdict"].margin_mv for result in results)
-    least = min(result["verdict"].vce_min_mv for result in results)
-    reversed_count = len({record.name for result in results
+    margin, least, failures = totals(sweep)
+    reversed_count = len({record.name for states in sweep.values()
+                          for result in states.values()
                           for record in result["point"].records
                           if headroom.reversed_base(record)})
-    failures = [f"{condition_title(condition)}, {TITLES[state]}: {failure}"
-                for condition, states in sweep.items()
-                for state, result in states.items()
-                for failure in result["verdict"].failures]
     print(f"\nmargin_mv  {margin:.1f}")
     print(f"vce_min_mv {least:.1f}")
     print(f"reversed   {reversed_count}")
-    for failure in failures:
-        print(f"FAIL {failure}")
+    for where, failure in failures:
+        print(f"FAIL {where}: {failure}")
 
     DOC.parent.mkdir(parents=True, exist_ok=True)
     DOC.write_text(document(corners, subcircuit, sweep, datetime.date.today().isoformat()))

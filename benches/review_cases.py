@@ -15,11 +15,9 @@ from zatrim import headroom, spice  # noqa: E402
 RUNS = ROOT / "build" / "runs" / "review_cases"
 TAG  = "case"
 
-# replica bias of the buffer bench, RT of zt_buf_1
-REPLICA = """iref   vcc    ref     dc 2.4m
-xqr    ref    ref     eref  0  npn13G2 Nx=3
-xrr    eref   0       0     rppd w=2.5e-6 l=5.35e-6 m=1 b=0
-ebias  vbias  0       ref   0  1"""
+# RT of zt_buf_1, which the replica copies
+TAIL_W = "2.5e-6"
+TAIL_L = "5.35e-6"
 
 
 def header(corner, title):
@@ -30,7 +28,7 @@ def header(corner, title):
 .option gmin={headroom.GMIN:g}
 
 vcc    vcc    0       dc {corner['vdd']:g}
-{REPLICA}
+{headroom.replica_lines(TAIL_W, TAIL_L, "vbias")}
 """
 
 
@@ -107,11 +105,11 @@ echo "case vbias_current $&i(vib)"
 def starved_record(corner, folder):
     # Two runs: the first finds the emitter, the second forces the collector
     # 0.1 V above it, so no controlled source sits in the device loop.
-    first = header(corner, "starved tail, emitter") + """
+    first = header(corner, "starved tail, emitter") + f"""
 vib    vbias  btail   dc 0
 vtail  tail   0       dc 1.5
 xqt    tail   btail   et    0  npn13G2 Nx=3
-xrt    et     0       0     rppd w=2.5e-6 l=5.35e-6 m=1 b=0
+xrt    et     0       0     rppd w={TAIL_W} l={TAIL_L} m=1 b=0
 
 .control
 op
@@ -149,14 +147,10 @@ def values(output):
     return found
 
 
-def corner_at(corners, name, temp, vdd):
-    return dict(corners[name], temp=temp, vdd=vdd)
-
-
 def main():
     corners = spice.corners()
-    cold = corner_at(corners, "slow", -40.0, 4.94)
-    typical = corner_at(corners, "tt", 27.0, 5.2)
+    cold = spice.corner_at(corners, "slow", -40, 4.94)
+    typical = spice.corner_at(corners, "tt", 27, 5.2)
 
     print("case 1: off weight switch, tt 27 C 5.2 V")
     found = values(spice.run(off_switch_deck(typical), RUNS / "off_switch", "tt"))

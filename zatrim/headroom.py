@@ -359,6 +359,14 @@ def tail_size(subcircuit):
     return values["w"], values["l"]
 
 
+def replica_lines(width, length, output):
+    """Tail replica on IREF whose base voltage is copied to OUTPUT."""
+    return f"""iref   vcc    ref     dc {IREF:g}
+xqr    ref    ref     eref  0  npn13G2 Nx={REPLICA_NX}
+xrr    eref   0       0     rppd w={width} l={length} m=1 b=0
+ebias  {output:6s} 0       ref   0  1"""
+
+
 def buffer_deck(corner, netlist, subcircuit, state):
     """Operating-point deck of zt_buf_1 with a fanout-of-one load."""
     if subcircuit.name != CELL or len(subcircuit.ports) != len(DUT_NETS):
@@ -384,10 +392,7 @@ va     a      0       dc {high:g}
 van    an     0       dc {low:g}
 
 * bias replica
-iref   vcc    ref     dc {IREF:g}
-xqr    ref    ref     eref  0  npn13G2 Nx={REPLICA_NX}
-xrr    eref   0       0     rppd w={width} l={length} m=1 b=0
-ebias  rail   0       ref   0  1
+{replica_lines(width, length, "rail")}
 {BIAS_SOURCE}  rail   bias    dc 0
 
 * device under test and fanout-of-one load

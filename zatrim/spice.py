@@ -43,6 +43,11 @@ def corners(path=LIMITS):
     return found
 
 
+def corner_at(corners, name, temp, vdd):
+    """Corner NAME run at another temperature and supply."""
+    return dict(corners[name], temp=float(temp), vdd=float(vdd))
+
+
 def model_lines(corner):
     """The .lib lines and temperature for one corner entry."""
     try:
