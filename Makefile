@@ -5,11 +5,11 @@
 PYTHON   ?= python3
 KLAYOUT  ?= klayout
 XSCHEM   ?= xschem
-export PDK          ?= ihp-sg13g2
+export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH   := $(CURDIR)
 
-CELLS    := zt_buf_1
+CELLS    := zt_buf_1 zt_bias_1
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
@@ -61,6 +61,10 @@ build/lef/zt_buf_1.lef: build/gds/zt_buf_1.gds zatrim/layout/lef.py
 	$(PYTHON) -m zatrim.layout.lef --gds $< --cell zt_buf_1 \
 	  --pin A=INPUT --pin AN=INPUT --pin Y=OUTPUT --pin YN=OUTPUT \
 	  --pin VBIAS=INPUT:ANALOG $@
+
+build/lef/zt_bias_1.lef: build/gds/zt_bias_1.gds zatrim/layout/lef.py
+	$(PYTHON) -m zatrim.layout.lef --gds $< --cell zt_bias_1 \
+	  --pin VBIAS=OUTPUT:ANALOG $@
 
 # ----------------------------------------------------------------------------
 # Benches, sign-off and tests

@@ -15,7 +15,9 @@ from zatrim import headroom, spice  # noqa: E402
 RUNS = ROOT / "build" / "runs" / "review_cases"
 TAG  = "case"
 
-# RT of zt_buf_1, which the replica copies
+BIAS = ROOT / "build" / "xschem" / "zt_bias_1.spice"
+
+# RT of zt_buf_1
 TAIL_W = "2.5e-6"
 TAIL_L = "5.35e-6"
 
@@ -25,10 +27,11 @@ def header(corner, title):
     return f"""* review_cases  {title}
 {spice.model_lines(corner)}
 .lib cornerMOShv.lib {hv}
+.include {BIAS}
 .option gmin={headroom.GMIN:g}
 
 vcc    vcc    0       dc {corner['vdd']:g}
-{headroom.replica_lines(TAIL_W, TAIL_L, "vbias")}
+xbias  vbias  vcc     0     zt_bias_1
 """
 
 

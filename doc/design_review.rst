@@ -31,10 +31,11 @@ signoff/pending.
      - Every device obeys VCE ≤ 1.6 V while conducting, VCB ≤ 3.8 V and a
        forward base current. zt_buf_1 pulls its followers down with rppd
        resistors, so its only VBIAS load is the tail base.
-     - Operating point of the zt_buf_1 schematic at both corners, −40 °C
-       and 125 °C, 4.94 V and 5.46 V (*zt_buf_1 Operating Point*, run by
-       ``benches/op_check.py``). As signed-off rows: pending
-       zatrim:spec:headroom_margin and zatrim:spec:headroom_reversal.
+     - The sign-off bench headroom on the extracted zt_bias_1 and zt_buf_1
+       at both corners, −40 °C and 125 °C, 4.94 V and 5.46 V: rows
+       headroom_margin, headroom_reversal and headroom_rail pass (worst
+       margin 125.2 mV, no reversed base, every VBIAS port drawing). The
+       row bias_rail_sign runs one bias cell with ten buffers.
    * - 2
      - The off switch half and the on common-base device span three VBE,
        2.92 V to 2.99 V at −40 °C, above 2 × 1.4 V.
@@ -43,9 +44,7 @@ signoff/pending.
        base current, and the supply is −5.2 V. VCB is set 0.73 VBE below
        VCC, which kept the off switch half at 1.47 V or less and its base
        current forward at −40 °C in a schematic trial.
-     - Operating point of zt_buf_1 over corners, as for finding 1. As
-       signed-off rows: pending zatrim:spec:headroom_margin and
-       zatrim:spec:headroom_reversal.
+     - The headroom bench, as for finding 1.
    * - 3
      - The selector did not fit a −4.0 V supply: with two clock follower
        pairs its tail had 0.36 V at −40 °C wcs.
@@ -80,16 +79,18 @@ signoff/pending.
      - 1.4 V of degeneration (RT drops 1.4 V at tt), a 2.40 µm VBIAS
        track, TopMetal2 straps every 50 µm, and a stated fanout per bias
        cell.
-     - Pending: zatrim:spec:rail_drop_vee, zatrim:spec:rail_drop_vbias
-       and zatrim:spec:bias_fanout.
+     - The row bias_fanout (at least 18 tails at β 300 over corners,
+       temperatures and supplies, ten stated). Pending:
+       zatrim:spec:rail_drop_vee and zatrim:spec:rail_drop_vbias.
    * - 7
      - A fixed VBIAS ran the slow corner 11 % to 19 % high in tail current.
      - moderate
-     - The extracted zt_bias_1 joins every current-mode fixture with VBIAS
-       left open. Until it exists, the benches use a replica reference,
-       stated per corner in *zatrim Cell Specification*, section 4.3.
-     - Pending: zatrim:spec:buf_swing and the other buffer rows, which
-       wait for the fixture with the extracted bias cell.
+     - The extracted zt_bias_1 and a fanout-of-one load are zt_buf_1's
+       fixture, with VBIAS left open. The headroom bench, the schematic
+       runs and the review cases take VBIAS from zt_bias_1 too.
+     - The fixture of zt_buf_1 in the sign-off configuration, compared
+       with its generator by ``tests/test_headroom.py``. The buffer rows
+       that use it are pending: zatrim:spec:buf_swing and the others.
    * - 8
      - Without stated levels the decoder's CMOS pins are driven and judged
        against the 5.2 V supply.
@@ -109,16 +110,15 @@ signoff/pending.
      - moderate
      - Current sources run at ≤ 1.2 mA per emitter. QT has three emitters
        at 0.8 mA each.
-     - Operating point of zt_buf_1 over corners, which prints current per
-       emitter.
+     - The headroom bench prints current per emitter, and the row
+       headroom_source holds every source at or below 1.2 mA per emitter.
    * - 11
      - Holding both the on switch and the on common-base device below
        1.4 V left a 60 mV window for the common-base base level.
      - moderate
      - The limit is 1.6 V, and VCB is made in the cell from VCC by the
        divider RB1 and RB2.
-     - Operating point of zt_buf_1 over corners. As a signed-off row:
-       pending zatrim:spec:headroom_margin.
+     - The headroom bench, row headroom_margin.
    * - 12
      - The tap-spacing rule rejected an interpolator that stayed monotonic
        at twice its edge time.
@@ -128,21 +128,21 @@ signoff/pending.
      - Pending: zatrim:spec:pdly_monotonic.
    * - 13
      - With a weight switch of zt_pdly_1 off, the npn13G2 above it follows
-       VBIAS and lifts the drain of the thin-oxide switch to 1.834 V at tt
+       VBIAS and lifts the drain of the thin-oxide switch to 1.881 V at tt
        and 27 °C, past its 1.32 V rating, while logic and delay still pass.
      - serious
      - An sg13_hv_nmos cascode above each switch, its gate on VCAS from an
        rppd divider on VBIAS. In the same run the cascode held the switch
-       at 0.727 V and took 1.136 V itself.
+       at 0.727 V and took 1.185 V itself.
      - ``benches/review_cases.py``, case 1. The MOS row waits for
        zt_pdly_1: pending zatrim:spec:headroom_mos.
    * - 14
-     - A selector tail on VBIAS below the selector's stack kept 0.068 V of
-       VCE and 0.94 mA of 1.6 mA at slow, −40 °C and 4.94 V, and drew
-       602 µA from VBIAS. At tt, 27 °C and 5.2 V it kept 0.255 V.
+     - A selector tail on VBIAS below the selector's stack kept 0.108 V of
+       VCE and 1.32 mA of 1.6 mA at slow, −40 °C and 4.94 V. At tt, 27 °C
+       and 5.2 V it kept 0.197 V.
      - serious
      - The selector's tails run from a level VSB made in the cell with about
-       0.7 V of degeneration (*zatrim Cell Specification*, section 6.2).
+       0.7 V of degeneration (*zatrim Cell Specification*, section 7.2).
      - ``benches/review_cases.py``, case 2. The selector is not drawn:
        pending zatrim:lvs:zt_sel21_1 and its other rows.
    * - 15
@@ -155,8 +155,8 @@ signoff/pending.
        The margin also takes the reverse emitter-base limit of 1.0 V.
      - ``benches/review_cases.py``, case 3, where the floor fails the
        starved tail. Tests at 299 mV and 301 mV, and at 0.99 V and 1.01 V of
-       reverse VEB, in ``tests/test_headroom.py``. As a signed-off row:
-       pending zatrim:spec:headroom_saturation.
+       reverse VEB, in ``tests/test_headroom.py``. The signed-off row
+       headroom_saturation passes with 717.5 mV at its worst.
    * - 16
      - Feeding the selector's bias diode from a VBIAS source put two sinks
        on one node, which collapsed the selector's currents and loaded
@@ -172,10 +172,10 @@ signoff/pending.
        1.5 V of degeneration.
      - serious
      - Every VBIAS tail has about 1.4 V of degeneration. RT of zt_buf_1 is
-       now w 2.5 µm, l 5.35 µm, and its tail keeps 0.473 V at slow,
-       −40 °C and 4.94 V.
-     - ``benches/op_check.py`` for zt_buf_1. The weight bank waits for
-       zt_pdly_1: pending zatrim:spec:headroom_saturation.
+       now w 2.5 µm, l 5.35 µm. With zt_bias_1 its tail keeps 0.717 V at
+       slow, −40 °C and 4.94 V.
+     - The headroom bench, row headroom_saturation, for zt_buf_1 and
+       zt_bias_1. The weight bank joins it with zt_pdly_1.
    * - 18
      - The idle pair of the interpolator shows reverse base currents of
        picoamperes whose sign gmin decides, which would fail a correct
@@ -190,6 +190,6 @@ signoff/pending.
        a code step, while its drain discharges, which no DC row sees.
      - moderate
      - The cascode is an sg13_hv_nmos (*zatrim Cell Specification*, section
-       6.1).
+       7.1).
      - A code-step transient in the MOS row, which waits for zt_pdly_1:
        pending zatrim:spec:headroom_mos.

@@ -58,9 +58,10 @@ Base current, every npn13G2            not out of the base by more than
                                        1 nA
 Collector current, current sources     ≤ 1.2 mA per emitter
 Net current at a VBIAS port            drawn from the bias cell
-\|VGS\|, \|VGD\|, \|VDS\|, sg13_lv_nmos  ≤ 1.32 V
-and sg13_lv_pmos
-\|VGS\|, \|VGD\|, \|VDS\|, sg13_hv_nmos  ≤ 3.63 V
+VGS, VGD and VDS in magnitude,         ≤ 1.32 V
+sg13_lv_nmos and sg13_lv_pmos
+VGS, VGD and VDS in magnitude,         ≤ 3.63 V
+sg13_hv_nmos
 =====================================  ====================================
 
 A device conducts when its collector current exceeds 10 µA per emitter. A
@@ -70,6 +71,23 @@ and with VDD at VEE, through a step between codes, and at gmin of 1e-12 and
 1e-15, because an off stack divides by leakage. Every bench states its gmin.
 BVCEO (1.4 V minimum) is reported beside each VCE and is not binding,
 because every device is driven from a low-impedance base.
+
+The sign-off bench headroom runs benches/headroom.sp on the extracted
+netlists. For each input state it holds one zt_bias_1 feeding a zt_buf_1
+under test and a second zt_buf_1 as its fanout-of-one load, and it prints
+every device's VCE, VCB, current per emitter and base-current sign. Its
+results over the grid above are listed below.
+
+=================  ==============================  ===============================
+Figure             Worst value                     Condition and device
+=================  ==============================  ===============================
+margin_mv          125.2 mV                        slow, −40 °C, 4.94 V, the on
+                                                   common-base device of the load
+                                                   buffer
+vce_min_mv         717.5 mV                        slow, −40 °C, 4.94 V, QT of
+                                                   the load buffer
+reversed           0                               every condition
+=================  ==============================  ===============================
 
 3  Row Template
 ===============
@@ -139,6 +157,15 @@ Rails, the VBIAS track and the guard ring are the only shapes that touch a
 cell's left or right side. A cell keeps its own Metal2 out of the rails,
 where the via islands of a flipped neighbour may lie.
 
+The ptap1 band is a PCell whose contacts lie on a 0.34 µm pitch from the
+cell's own left edge, and the band is shared with the flipped row below. The
+contacts of two abutting cells only coincide when every cell is a multiple
+of 17 sites (8.16 µm) wide, so zt_buf_1 has 119 sites and zt_bias_1 has 51.
+At 42 sites zt_bias_1 gave CntB.a1, CntB.b and CntB.b2 errors at the shared
+band in the abutment check. The fill cells of one and four sites cannot meet
+this rule, so the band must be drawn with its contacts on the 0.48 µm row
+grid before they are built.
+
 3.3  Current Budget
 -------------------
 
@@ -157,7 +184,7 @@ Signal pin    driving tail, 2.4 mA at tt         1.44 µm × 2 mA/µm
 VBIAS track   tail base currents, µA per cell    2.40 µm of Metal3
 ============  =================================  ==========================
 
-The buffer current is the tt operating point of *zt_buf_1 Operating Point*.
+The buffer current is the tt operating point of *Headroom at Schematic Level*.
 Each cell is fed from a TopMetal1 stripe through a via stack in the
 routed block, so a rail carries the current of the cells next to that
 stack, split between the two rows that share it.
@@ -224,28 +251,121 @@ RB2      rppd      w 0.5 µm, l 1.81 µm       0.2 mA
 The input load of 125 Ω and the tail current of 2.4 mA give the nominal
 swing of 300 mV single-ended (600 mVppd).
 
-4.3  Bias Until zt_bias_1 Exists
---------------------------------
+4.3  Bias
+---------
 
-Until the bias cell is drawn, the benches set VBIAS with a replica: an
-ideal 2.4 mA reference into a diode-connected npn13G2 of three emitters with
-the same degeneration as RT, whose base voltage drives VBIAS through a
-unity-gain source. The values it gives at the corners' own temperatures
-are listed below.
+VBIAS comes from zt_bias_1 (section 5), whose replica has the same current
+density and degeneration as QT, so the tail runs three replica units. The
+operating point of every device, and the headroom over both corners, −40 °C
+and 125 °C, and 4.94 V and 5.46 V, are listed in *Headroom at Schematic
+Level*. With the bias cell in place the tail QT keeps 0.719 V of VCE at
+slow, −40 °C and 4.94 V, because the supply-tracking reference lowers the
+tail current at low supply.
 
-======  ============  =========
-Corner  Reference     VBIAS
-======  ============  =========
-tt      2.4 mA        2.261 V
-slow    2.4 mA        2.353 V
-======  ============  =========
+5  Bias Generator zt_bias_1
+===========================
 
-The operating point of every device, and the headroom over both corners,
-−40 °C and 125 °C, and 4.94 V and 5.46 V, are listed in *zt_buf_1 Operating
-Point*. The tail QT keeps 0.473 V of VCE at slow, −40 °C and 4.94 V, the
-least of any conducting device.
+5.1  Circuit
+------------
 
-5  Extraction
+RREF feeds a reference current from VCC into the diode QD, which sits on the
+diode-connected replica QR. QR has one emitter and is degenerated by RR1 to
+RR3, three copies of the buffer's RT in series, so it runs the current
+density and the emitter drop of a tail source with three emitters. The
+follower QF, whose base is on the top of QD, copies the base voltage of QR
+onto VBIAS, because QD and QF run nearly the same current in one emitter
+each. RPD pulls VBIAS down and sets the follower current. QF returns its
+collector to VCC through RC, which holds its VCE near 1 V.
+
+The reference current is (vdd − 2 VBE) / (RREF + 3 RT). Since RREF and the
+input loads of the buffers are the same rppd, the buffer swing I·R follows
+the supply and VBE rather than the sheet resistance. The circuit has no
+second stable state and needs no start-up circuit. Every device is held to
+the headroom rules of section 2 together with the buffers it feeds.
+
+The ports are listed below.
+
+=======  =========  =================================================
+Port     Direction  Function
+=======  =========  =================================================
+VBIAS    output     tail bias rail, on the VBIAS track
+VCC      supply     top rail, system ground
+VEE      supply     bottom rail, −5.2 V
+=======  =========  =================================================
+
+The devices are sized as follows.
+
+========  ========  =====================  ===============
+Device    Type      Size                   Current at tt
+========  ========  =====================  ===============
+RREF      rppd      w 1.5 µm, l 13.95 µm   0.82 mA
+QD, QR    npn13G2   Nx 1                   0.82 mA
+RR1–RR3   rppd      w 2.5 µm, l 5.35 µm    0.82 mA
+QF        npn13G2   Nx 1                   0.80 mA
+RC        rppd      w 1.5 µm, l 13.5 µm    0.80 mA
+RPD       rppd      w 1.5 µm, l 16.5 µm    0.80 mA
+========  ========  =====================  ===============
+
+5.2  DC Bench
+-------------
+
+The bench bias_dc stands in for the logic check, because the cell has no
+logic. It runs the cell alone under a load current swept in steps of one
+zt_buf_1 tail at the process specification's lowest β of 300 (three replica
+units divided by 300), and a second copy of the cell feeding a row of ten
+zt_buf_1 cells in a chain. The figures and their limits are listed below.
+
+=================  =====================================================  ===============
+Figure             Definition                                             Limit
+=================  =====================================================  ===============
+vbias_v            VBIAS with no load                                     2.20 V to 2.60 V
+replica_ma         collector current of QR per emitter                    0.70 mA to 0.90 mA
+load_shift_mv      VBIAS change from no load to ten tail loads at β 300   ≤ 15 mV
+pushed             ports of the ten-cell row, and the bias cell's own      0
+                   port, whose current is not drawn from the bias cell
+cells_fed          tail loads at β 300 up to which every step keeps the   ≥ 10
+                   VBIAS change within 15 mV and QF within 0.3 V to
+                   1.6 V of VCE and 3.8 V of VCB
+=================  =====================================================  ===============
+
+The limits of vbias_v and replica_ma hold at both corners with vdd at 4.94 V
+and 5.46 V. The other three hold at both corners, at −40 °C and 125 °C, and
+with vdd at 4.94 V and 5.46 V. The sweep ends at 64 tails, so a cells_fed
+of 64 means at least 64.
+
+One bias cell is stated to feed ten cells on a row, each counted as one
+zt_buf_1 tail. The sign-off run on the extracted netlists gave the values
+below at the conditions of the rows, and every port of the ten-cell row drew
+current from the bias cell at all of them.
+
+======================  =========  ==========  ============  =========
+Condition               VBIAS (V)  QR (mA)     Shift (mV)    Cells fed
+======================  =========  ==========  ============  =========
+tt, 27 °C, 4.94 V       2.2034     0.7626      6.02          24
+tt, 27 °C, 5.46 V       2.4249     0.8825      6.76          22
+slow, 125 °C, 4.94 V    2.1889     0.7100      7.51          20
+slow, 125 °C, 5.46 V    2.4100     0.8163      8.33          18
+tt, −40 °C, 4.94 V      2.2116     0.7451      5.35          27
+tt, 125 °C, 5.46 V      2.4126     0.9029      8.01          18
+slow, −40 °C, 4.94 V    2.2098     0.6755      5.61          26
+slow, −40 °C, 5.46 V    2.4311     0.7857      6.39          23
+======================  =========  ==========  ============  =========
+
+The replica rows at −40 °C and at tt with 125 °C are shown for information,
+because the replica and VBIAS rows hold at the corners' own temperatures.
+The least cells_fed is 18, at 125 °C and 5.46 V. At every condition the
+range ends where VBIAS has moved by 15 mV, before QF comes near its VCE
+floor.
+
+VBIAS at slow, 125 °C and 4.94 V is 11 mV below the 2.20 V limit, and the
+row stays open in signoff/pending. Raising VBIAS there at the same tail
+current needs more degeneration, which costs the cold headroom that the
+1.4 V degeneration of section 4 keeps. The replica current is 0.010 mA
+above its 0.70 mA floor at the same point and 0.017 mA below its 0.90 mA
+ceiling at tt, 27 °C and 5.46 V, so the reference cannot be moved up to
+lift VBIAS.
+
+6  Extraction
 =============
 
 Every cell is characterised on the netlist that ``signoff extract`` writes
@@ -255,17 +375,17 @@ an emitter wire matter at 5 ps. Magic adds no resistance to the wires that
 reach an npn13G2 terminal, so the wiring at the collector, base and emitter
 of each device is modelled by its capacitance alone.
 
-6  Rules for Cells Not Drawn Yet
+7  Rules for Cells Not Drawn Yet
 ================================
 
-6.1  Programmable Delay zt_pdly_1
+7.1  Programmable Delay zt_pdly_1
 ---------------------------------
 
 Each weight source of the interpolator reaches its degeneration resistor
 through an sg13_hv_nmos cascode above an sg13_lv_nmos switch at VEE. An off
 switch carries only leakage, so the npn13G2 above it follows VBIAS and lifts
 the drain. Without a cascode the drain of an off thin-oxide switch rises past
-its 1.32 V rating (1.83 V in the run of section 6.3). The cascode gate sits
+its 1.32 V rating (1.88 V in the run of section 7.3). The cascode gate sits
 on VCAS, made by an rppd divider on VBIAS inside the cell, and VCAS does not
 depend on VDD, so the stack stays split when VDD is absent. The cascode is a
 thick-oxide device because a thin one conducts above 1.32 V for tens of
@@ -273,7 +393,7 @@ picoseconds while its drain discharges after a code step. N, the unit size
 and the tail current are chosen with the headroom rules over every code at
 −40 °C before the layout.
 
-6.2  Clocked Selector zt_sel21_1
+7.2  Clocked Selector zt_sel21_1
 --------------------------------
 
 A tail on VBIAS has its emitter about 1.4 V above VEE, which leaves the
@@ -285,36 +405,41 @@ resistor, supplies the base currents and drives VSB. The selector draws no
 current from VBIAS. Its headroom is run on its schematic before its layout
 is drawn.
 
-6.3  Runs Behind These Rules
+7.3  Runs Behind These Rules
 ----------------------------
 
 The shortest runs that show each rule is needed are made by
-``python3 benches/review_cases.py`` with gmin of 1e-12. Their results are
-listed below.
+``python3 benches/review_cases.py`` with gmin of 1e-12, with VBIAS from the
+zt_bias_1 schematic. Their results are listed below.
 
 =============================  ================  =========================
 Case                           Condition         Result
 =============================  ================  =========================
-Off weight switch, no          tt, 27 °C, 5.2 V  switch VDS 1.834 V
+Off weight switch, no          tt, 27 °C, 5.2 V  switch VDS 1.881 V
 cascode
 Off weight switch, hv          tt, 27 °C, 5.2 V  switch VDS 0.727 V,
-cascode at 1.1 V                                 cascode VDS 1.136 V
-Selector tail on VBIAS         slow, −40 °C,     tail VCE 0.068 V,
-                               4.94 V            0.94 mA of 1.6 mA,
-                                                 602 µA drawn from VBIAS
-Selector tail on VBIAS         tt, 27 °C, 5.2 V  tail VCE 0.255 V
+cascode at 1.1 V                                 cascode VDS 1.185 V
+Selector tail on VBIAS         slow, −40 °C,     tail VCE 0.108 V,
+                               4.94 V            1.32 mA of 1.6 mA
+Selector tail on VBIAS         tt, 27 °C, 5.2 V  tail VCE 0.197 V
+Buffer tail with its           slow, −40 °C,     VCE 0.118 V, margin
+collector 0.1 V above its      4.94 V            1482.5 mV, fails only
+emitter                                          the 0.3 V floor
 =============================  ================  =========================
 
-7  Specification Rows
+8  Specification Rows
 =====================
 
 The project's own rows in the sign-off configuration hold the limits
 below. Each must be met at both corners on the extracted netlists, with the
-extracted zt_bias_1 in the fixture once it exists.
+extracted zt_bias_1 in the fixture.
 
 ==================  ===========================================  ==========
 Row                 Figure                                       Limit
 ==================  ===========================================  ==========
+headroom_source     current sources above 1.2 mA per emitter     0
+headroom_rail       VBIAS ports whose current is not drawn       0
+                    from the bias cell
 buf_swing           single-ended swing at the fanout-of-one      ≥ 250 mV
                     load
 buf_max_rate        highest toggle rate with 0.7 of the          ≥ 50 GHz
@@ -346,4 +471,6 @@ demo_error          timing error at the best code over that at   ≤ 0.5
 ==================  ===========================================  ==========
 
 The 15 mV drops cost 1.05 % of tail current against 1.4 V of degeneration.
-The headroom rows of section 2 are the locked specification's own.
+The headroom rows of section 2 are the locked specification's own, and
+headroom_source and headroom_rail hold the last two rules of its table over
+the same grid. The bias rows are described in section 5.2.

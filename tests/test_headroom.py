@@ -93,21 +93,22 @@ def test_missing_netlist_fails():
 def test_control_lines_map_ports_and_nodes():
     nets = ("a", "an", "0", "bias", "vcc", "0")
     lines = headroom.control_lines(CELL, "xdut", nets, "vbias").splitlines()
-    assert lines[0] == 'echo "headroom begin 4"'
-    assert lines[-1] == 'echo "headroom end 4"'
+    assert lines[0] == 'echo "headroom begin xdut zt_case 4"'
+    assert lines[-1] == 'echo "headroom end xdut 4"'
 
-    start = lines.index("let hr1_vc = 0")
+    start = lines.index("let hr_xdut_1_vc = 0")
     assert lines[start:start + 6] == [
-        "let hr1_vc = 0",
-        "let hr1_vb = v(xdut.ef)",
-        "let hr1_ve = v(xdut.tail)",
-        "let hr1_ic = @q.xdut.xqs.qnpn13g2[ic]",
-        "let hr1_ib = @q.xdut.xqs.qnpn13g2[ib]",
-        'echo "headroom device xqs $&hr1_vc $&hr1_vb $&hr1_ve $&hr1_ic $&hr1_ib"',
+        "let hr_xdut_1_vc = 0",
+        "let hr_xdut_1_vb = v(xdut.ef)",
+        "let hr_xdut_1_ve = v(xdut.tail)",
+        "let hr_xdut_1_ic = @q.xdut.xqs.qnpn13g2[ic]",
+        "let hr_xdut_1_ib = @q.xdut.xqs.qnpn13g2[ib]",
+        'echo "headroom device xqs $&hr_xdut_1_vc $&hr_xdut_1_vb $&hr_xdut_1_ve '
+        '$&hr_xdut_1_ic $&hr_xdut_1_ib"',
     ]
-    assert "let hr0_vc = v(vcc)" in lines
-    assert "let hr3_vb = v(bias)" in lines
-    assert "let hr_bias = i(vbias)" in lines
+    assert "let hr_xdut_0_vc = v(vcc)" in lines
+    assert "let hr_xdut_3_vb = v(bias)" in lines
+    assert "let hr_xdut_bias = i(vbias)" in lines
 
 
 def test_control_lines_need_every_port():
@@ -144,11 +145,49 @@ def test_empty_output_fails():
         headroom.parse_output("Note: Simulation executed from .control section\n", CELL)
 
 
+def two_tables(second="xload"):
+    text = (CASES / "pass.out").read_text()
+    table = [line for line in text.splitlines() if line.startswith("headroom ")]
+    other = [line.replace(" xdut ", f" {second} ") for line in table]
+    return "\n".join(table + other) + "\n"
+
+
+def test_tables_by_instance():
+    text = two_tables()
+    assert list(headroom.tables(text)) == ["xdut", "xload"]
+    assert headroom.parse_output(text, CELL, "xload").bias_current == pytest.approx(3.6e-6)
+    with pytest.raises(HeadroomError, match="expected one device table"):
+        headroom.parse_output(text, CELL)
+    with pytest.raises(HeadroomError, match="no device table for xother"):
+        headroom.parse_output(text, CELL, "xother")
+
+
+def test_table_of_another_cell_fails():
+    other = headroom.load_subcircuit(CASES / "cell.spice", "zt_other")
+    with pytest.raises(HeadroomError, match="not a zt_other"):
+        headroom.parse_output(two_tables(), other, "xdut")
+
+
+def test_instance_printed_twice_fails():
+    with pytest.raises(HeadroomError, match="printed twice"):
+        headroom.tables(two_tables(second="xdut"))
+
+
+def test_row_outside_a_table_fails():
+    with pytest.raises(HeadroomError, match="outside a table"):
+        headroom.tables("headroom device xqf 1 1 1 1 1\n")
+
+
+def test_begin_without_cell_fails():
+    with pytest.raises(HeadroomError, match="begin <instance> <cell> <count>"):
+        headroom.tables("headroom begin 4\nheadroom end 4\n")
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled.out", "not a number"),
     ("garbled_nan.out", "not finite"),
     ("garbled_columns.out", "expected 7 fields"),
-    ("truncated.out", "truncated"),
+    ("truncated.out", "not closed"),
     ("short.out", "expected 4 device rows"),
     ("no_bias.out", "expected 4 device rows"),
     ("wrong_order.out", "expected device xqs"),
@@ -161,13 +200,26 @@ def test_garbled_output_fails(name, message):
         case(name)
 
 
-def test_bench_row():
-    values = headroom.parse_bench((CASES / "pass.out").read_text())
-    assert values == {"vbias": 2.36, "swing": 0.3, "cell": 0.0098, "supply": 0.0243}
-    with pytest.raises(HeadroomError, match="one opbench"):
-        headroom.parse_bench((CASES / "truncated.out").read_text())
-    with pytest.raises(HeadroomError, match="fields"):
-        headroom.parse_bench("opbench 2.36 0.3 0.0098\n")
+SUMMARY = """opbench a_high 2.31 0.3 0.0083 0.0198
+opbench a_low 2.31 -0.3 0.0083 0.0198
+"""
+
+
+def test_summary_rows():
+    values = headroom.parse_summary(SUMMARY)
+    assert values["a_low"] == {"vbias": 2.31, "swing": -0.3, "cell": 0.0083, "supply": 0.0198}
+
+
+@pytest.mark.parametrize("text, message", [
+    (SUMMARY.splitlines()[0], "expected"),
+    (SUMMARY + SUMMARY.splitlines()[0], "printed twice"),
+    ("opbench a_high 2.31 0.3 0.0083\n", "expected 'opbench"),
+    ("opbench a_mid 2.31 0.3 0.0083 0.0198\n", "expected 'opbench"),
+    (SUMMARY.replace("0.0198", "x", 1), "not a number"),
+])
+def test_bad_summary_fails(text, message):
+    with pytest.raises(HeadroomError, match=message):
+        headroom.parse_summary(text)
 
 
 # ----------------------------------------------------------------------------
@@ -365,41 +417,109 @@ def test_grid_of_a_bad_file_fails(tmp_path, text, message):
 
 
 # ----------------------------------------------------------------------------
+# Totals over instances
+# ----------------------------------------------------------------------------
+
+def results_of(first, second):
+    return {"xdut": ("zt_case", first, headroom.judge(first)),
+            "xload": ("zt_case", second, headroom.judge(second))}
+
+
+@pytest.mark.parametrize("row, values, figure, key, expected, device", [
+    (1, {"vc": 4.1}, "margin_mv", "worst", 50, "xqs"),      # XQS VCE 1.55 V
+    (0, {"ve": 4.7}, "vce_min_mv", "least", 500, "xqf"),    # XQF VCE 0.5 V
+])
+def test_totals_pick_in_either_order(row, values, figure, key, expected, device):
+    odd = changed(row, **values)
+    base = point(BASE)
+    for first, second, where in ((odd, base, "xdut"), (base, odd, "xload")):
+        total = headroom.totals(results_of(first, second))
+        assert total[figure] == pytest.approx(expected)
+        assert total[key] == f"{where}.{device}"
+
+
+def test_totals_add_reversals_and_failures():
+    bad = changed(2, ib=-2e-9)
+    total = headroom.totals(results_of(bad, bad))
+    assert total["reversed"] == 2
+    assert [failure.split(":")[0] for failure in total["failures"]] == ["xdut", "xload"]
+
+
+def test_totals_count_sources_and_pushed_ports():
+    over = changed(3, ic=3.75e-3)      # XQT, 1.25 mA per emitter
+    pushed = point(BASE, bias=-1e-9)
+    for first, second in ((over, pushed), (pushed, over)):
+        total = headroom.totals(results_of(first, second))
+        assert total["sources_over"] == 1 and total["rail_pushed"] == 1
+    clean = headroom.totals(results_of(point(BASE), point(BASE)))
+    assert clean["sources_over"] == 0 and clean["rail_pushed"] == 0
+    edge = headroom.totals(results_of(changed(3, ic=3.6e-3), point(BASE, bias=1e-12)))
+    assert edge["sources_over"] == 0 and edge["rail_pushed"] == 0
+
+
+def test_totals_of_nothing_fail():
+    with pytest.raises(HeadroomError, match="no device tables"):
+        headroom.totals({})
+
+
+def test_judge_output_needs_the_netlist():
+    with pytest.raises(HeadroomError, match="no netlist for cell zt_case"):
+        headroom.judge_output((CASES / "pass.out").read_text(), {"zt_buf_1": CELL})
+    results = headroom.judge_output((CASES / "pass.out").read_text(), {"zt_case": CELL})
+    assert results["xdut"][2].margin_mv == pytest.approx(150)
+
+
+# ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
 BUFFER = headroom.parse_subcircuit("""
-.subckt zt_buf_1 A AN Y YN VBIAS VEE VCC
+.subckt zt_buf_1 A AN Y YN VBIAS VCC VEE
 XQT TAIL VBIAS ET VEE npn13G2 Nx=3
-XRT ET VEE VEE rppd w=2.5e-6 l=5.76e-6 m=1 b=0
 .ends
 """, "zt_buf_1")
 
+BIAS = headroom.parse_subcircuit("""
+.subckt zt_bias_1 VBIAS VCC VEE
+XQF VCC A VBIAS VEE npn13G2 Nx=1
+.ends
+""", "zt_bias_1")
 
-def test_deck_inputs_and_load():
-    corner = spice.corners()["tt"]
-    high = headroom.buffer_deck(corner, "cell.spice", BUFFER, "a_high").splitlines()
-    low = headroom.buffer_deck(corner, "cell.spice", BUFFER, "a_low").splitlines()
-    assert ".lib cornerHBT.lib hbt_typ" in high and ".temp 27" in high
-    assert "va     a      0       dc 5.2" in high
-    assert "van    an     0       dc 4.9" in high
-    assert "va     a      0       dc 4.9" in low
-    assert "van    an     0       dc 5.2" in low
-    assert "xdut   a an y yn bias 0 vccdut zt_buf_1" in high
-    assert "xload  y yn ly lyn rail 0 vcc zt_buf_1" in high
-    assert "xqr    ref    ref     eref  0  npn13G2 Nx=3" in high
-    assert "xrr    eref   0       0     rppd w=2.5e-6 l=5.76e-6 m=1 b=0" in high
-    assert ".option gmin=1e-12" in high
+
+def test_deck_states_and_sense_sources():
+    lines = headroom.bench_deck({"zt_buf_1": BUFFER, "zt_bias_1": BIAS}).splitlines()
+    assert lines[0].startswith("* headroom")
+    assert "va_h a_h 0 dc {vdd}" in lines and "van_h an_h 0 dc {vdd-0.3}" in lines
+    assert "va_l a_l 0 dc {vdd-0.3}" in lines and "van_l an_l 0 dc {vdd}" in lines
+    assert "xbias_h bias_h vcc_h 0 zt_bias_1" in lines
+    assert "vrail_h bias_h rail_h dc 0" in lines
+    assert "xdut_h a_h an_h y_h yn_h bias_dut_h vcc_dut_h 0 zt_buf_1" in lines
+    assert "xload_l y_l yn_l ly_l lyn_l bias_load_l vcc_l 0 zt_buf_1" in lines
+    assert "xrly_h vcc_h ly_h 0 rppd w=3u l=1.175u m=1 b=0" in lines
+    assert ".option gmin=1e-12" in lines
+    assert sum(line.startswith('echo "headroom begin') for line in lines) == 6
+    assert 'echo "headroom begin xbias_l zt_bias_1 1"' in lines
+
+
+def test_deck_needs_both_cells():
+    with pytest.raises(HeadroomError, match="needs zt_bias_1"):
+        headroom.bench_deck({"zt_buf_1": BUFFER})
     with pytest.raises(HeadroomError, match="state"):
-        headroom.buffer_deck(corner, "cell.spice", BUFFER, "a_middle")
-    with pytest.raises(HeadroomError, match="needs zt_buf_1"):
-        headroom.buffer_deck(corner, "cell.spice", CELL, "a_high")
+        headroom.input_levels("a_middle")
 
 
-def test_deck_needs_tail_resistor():
-    bare = BUFFER._replace(settings={"XQT": {"nx": "3"}})
-    with pytest.raises(HeadroomError, match="no w and l on XRT"):
-        headroom.buffer_deck(spice.corners()["tt"], "cell.spice", bare, "a_high")
+def test_committed_deck_is_generated(netlists):
+    committed = (ROOT / "benches" / "headroom.sp").read_text()
+    assert committed == headroom.bench_deck(headroom.schematic_cells())
+
+
+def test_fixture_in_the_configuration():
+    import tomllib
+    from zatrim import fixture
+    with open(ROOT / "signoff" / "zatrim.toml", "rb") as handle:
+        cells = {cell["name"]: cell for cell in tomllib.load(handle)["cell"]}
+    assert cells["zt_buf_1"]["fixture"].strip() == fixture.buffer_fixture()
+    assert cells["zt_buf_1"]["bias"] == {"VBIAS": "open"}
 
 
 # ----------------------------------------------------------------------------
@@ -413,30 +533,51 @@ def rppd_ohms(width, length):
     return 70e-6 / width + 260 * length / (width + 6e-9)
 
 
+def size(cell, name):
+    values = cell.settings[name]
+    return float(values["w"]), float(values["l"])
+
+
 @pytest.fixture(scope="module")
-def netlist():
-    result = subprocess.run(["make", "build/xschem/zt_buf_1.spice"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not NETLIST.is_file():
-        pytest.fail(f"cannot make the zt_buf_1 netlist:\n{result.stdout}{result.stderr}")
-    return NETLIST
+def netlists():
+    targets = [f"build/xschem/{cell}.spice" for cell in headroom.CELLS]
+    result = subprocess.run(["make", *targets], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"cannot make the netlists:\n{result.stdout}{result.stderr}")
+    return headroom.schematic_cells()
 
 
-def test_tail_vce_by_hand(netlist, tmp_path):
+def test_tail_vce_by_hand(netlists, tmp_path):
     corner = spice.corners()["tt"]
-    cell = headroom.load_subcircuit(netlist, "zt_buf_1")
-    output = spice.run(headroom.buffer_deck(corner, str(netlist), cell, "a_high"),
-                       tmp_path, "op")
-    records = {record.name: record for record in headroom.parse_output(output, cell).records}
+    includes = "\n".join(f".include {headroom.NETLISTS / f'{cell}.spice'}"
+                         for cell in headroom.CELLS)
+    deck = (f"* hand check\n{spice.model_lines(corner)}\n.param vdd={corner['vdd']:g}\n"
+            f"{includes}\n{headroom.bench_deck(netlists)}")
+    output = spice.run(deck, tmp_path, "op")
+    results = headroom.judge_output(output, netlists)
+    buffer = {record.name: record for record in results["xdut_h"][1].records}
+    bias = {record.name: record for record in results["xbias_h"][1].records}
 
-    width, length = headroom.tail_size(cell)
-    tail_resistor = rppd_ohms(float(width), float(length))
+    # reference through RREF, the diode QD and the replica QR on three RT units
+    tail_resistor = rppd_ohms(*size(netlists["zt_buf_1"], "XRT"))
+    reference = rppd_ohms(*size(netlists["zt_bias_1"], "XRREF"))
+    vbe = bias["XQD"].vbe
+    current = (corner["vdd"] - 2 * vbe) / (reference + 3 * tail_resistor)
+    assert bias["XQR"].ic == pytest.approx(current, rel=0.05)
 
-    # A high: the tail sits three VBE below A, which is at vdd
-    tail = corner["vdd"] - sum(records[name].vbe for name in ("XQ1A", "XQ2A", "XQ3A"))
-    emitter = headroom.IREF * tail_resistor
-    assert abs((tail - emitter) - records["XQT"].vce) < HAND_LIMIT
+    # A high: the tail sits three VBE below A, the mirror gives it three units
+    tail = corner["vdd"] - sum(buffer[name].vbe for name in ("XQ1A", "XQ2A", "XQ3A"))
+    emitter = 3 * current * tail_resistor
+    assert abs((tail - emitter) - buffer["XQT"].vce) < HAND_LIMIT
+    assert buffer["XQT"].ic == pytest.approx(3 * current, rel=0.05)
 
-    assert records["XQT"].ic == pytest.approx(headroom.IREF, rel=0.02)
-    bias = headroom.parse_output(output, cell).bias_current
-    assert bias == pytest.approx(records["XQT"].ib, rel=1e-3)
+
+def test_post_script_fails_on_bad_logs(tmp_path):
+    script = ROOT / "benches" / "headroom_post.py"
+    missing = subprocess.run(["python3", str(script), str(tmp_path)],
+                             capture_output=True, text=True)
+    assert missing.returncode == 1 and "no run log" in missing.stderr
+    (tmp_path / "run.log").write_text((CASES / "truncated.out").read_text())
+    garbled = subprocess.run(["python3", str(script), str(tmp_path)],
+                             capture_output=True, text=True)
+    assert garbled.returncode == 1 and "not closed" in garbled.stderr

@@ -91,6 +91,20 @@ def test_cell_lef_has_pins_obstructions_and_size(tmp_path):
     assert "SITE zt_cml ;" in text
 
 
+def test_metal_without_pins_is_obstructed(tmp_path):
+    # a cell with no Metal2 pin once lost its Metal2 obstruction
+    cell = CellLayout("probe", 20)
+    cell.boundary()
+    cell.rails()
+    cell.vbias_track()
+    cell.rect("Metal2", Box(2.40, 8.0, 3.40, 20.0))
+    path = tmp_path / "probe.gds"
+    cell.write(path)
+    view = lef.abstract(path, "probe", {"VBIAS": ("INPUT", "ANALOG")})
+    assert "Metal2" in view["obstructions"]
+    assert view["obstructions"]["Metal2"].area() > 0
+
+
 def test_pin_without_direction_fails(tmp_path):
     with pytest.raises(lef.LefError):
         lef.cell_text(small_cell(tmp_path), "probe", {"A": ("INPUT", "SIGNAL")})

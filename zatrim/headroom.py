@@ -7,7 +7,7 @@ import pathlib
 import re
 import tomllib
 
-from zatrim import spice
+from zatrim import fixture, spice
 
 # ----------------------------------------------------------------------------
 # Rules
@@ -22,7 +22,6 @@ CONDUCTING     = 10e-6    # A per emitter, least Ic of a conducting device
 REVERSAL       = 1e-9     # A out of the base, least reverse current counted
 SOURCE_LIMIT   = 1.2e-3   # A per emitter, devices with the base on the bias net
 GMIN           = 1e-12    # S, ngspice default, which the kit's .spiceinit keeps
-VBIAS_GUESS    = 2.3      # V, nodeset of the replica, a starting point only
 
 MODEL          = "npn13g2"
 KIT_INSTANCE   = "qnpn13g2"
@@ -171,12 +170,13 @@ def control_lines(subcircuit, instance, nets, bias_source):
                             f"{len(subcircuit.ports)} ports of {subcircuit.name}")
     ports = {port.upper(): net for port, net in zip(subcircuit.ports, nets)}
     count = len(subcircuit.devices)
+    instance = instance.lower()
 
     # Every device gets its own vectors, so a failed let cannot repeat the
     # values of the device before it.
-    lines = [f'echo "{TAG} begin {count}"']
+    lines = [f'echo "{TAG} begin {instance} {subcircuit.name.lower()} {count}"']
     for index, device in enumerate(subcircuit.devices):
-        prefix = f"hr{index}"
+        prefix = f"hr_{instance}_{index}"
         for field, net in (("vc", device.collector), ("vb", device.base),
                            ("ve", device.emitter)):
             vector = _node(net, ports, instance)
@@ -186,9 +186,9 @@ def control_lines(subcircuit, instance, nets, bias_source):
         lines.append(f"let {prefix}_ib = {vector}[ib]")
         row = " ".join(f"$&{prefix}_{field}" for field in ROW_FIELDS)
         lines.append(f'echo "{TAG} device {device.name.lower()} {row}"')
-    lines.append(f"let hr_bias = i({bias_source.lower()})")
-    lines.append(f'echo "{TAG} bias $&hr_bias"')
-    lines.append(f'echo "{TAG} end {count}"')
+    lines.append(f"let hr_{instance}_bias = i({bias_source.lower()})")
+    lines.append(f'echo "{TAG} bias $&hr_{instance}_bias"')
+    lines.append(f'echo "{TAG} end {instance} {count}"')
     return "\n".join(lines)
 
 
@@ -208,18 +208,58 @@ def measure(device, vc, vb, ve, ic, ib):
                   vc - ve, vc - vb, vb - ve, ic / device.nx)
 
 
-def parse_output(text, subcircuit):
-    """Per-device records and the bias-port current from printed op values."""
+def tables(text):
+    """Rows of every printed device table, by instance, in printed order."""
     rows = _tagged(text, TAG)
     if not rows:
         raise HeadroomError(f"no {TAG} rows in ngspice output")
+    found = {}
+    current = None
+    for number, fields in rows:
+        if fields and fields[0] == "begin":
+            if current is not None:
+                raise HeadroomError(f"line {number}: table {current} is not closed, "
+                                    f"output truncated")
+            if len(fields) != 4:
+                raise HeadroomError(f"line {number}: expected "
+                                    f"'{TAG} begin <instance> <cell> <count>'")
+            current = fields[1]
+            if current in found:
+                raise HeadroomError(f"line {number}: instance {current} printed twice")
+            found[current] = {"cell": fields[2], "rows": [(number, fields)]}
+        elif current is None:
+            raise HeadroomError(f"line {number}: {TAG} row outside a table")
+        else:
+            found[current]["rows"].append((number, fields))
+            if fields and fields[0] == "end":
+                current = None
+    if current is not None:
+        raise HeadroomError(f"table {current} is not closed, output truncated")
+    return found
+
+
+def parse_output(text, subcircuit, instance=None):
+    """Per-device records and the bias-port current of one printed table."""
+    found = tables(text)
+    if instance is None:
+        if len(found) != 1:
+            raise HeadroomError(f"expected one device table, found {len(found)}")
+        instance = next(iter(found))
+    instance = instance.lower()
+    if instance not in found:
+        raise HeadroomError(f"no device table for {instance}")
+    if found[instance]["cell"] != subcircuit.name.lower():
+        raise HeadroomError(f"{instance} is a {found[instance]['cell']}, "
+                            f"not a {subcircuit.name.lower()}")
+    rows = found[instance]["rows"]
     count = len(subcircuit.devices)
 
     number, fields = rows[0]
-    if fields != ["begin", str(count)]:
-        raise HeadroomError(f"line {number}: expected '{TAG} begin {count}'")
+    if fields[3] != str(count):
+        raise HeadroomError(f"line {number}: {instance} has {count} devices, "
+                            f"the table says {fields[3]}")
     number, fields = rows[-1]
-    if fields != ["end", str(count)]:
+    if fields != ["end", instance, str(count)]:
         raise HeadroomError(f"line {number}: table is not closed, output truncated")
     body = rows[1:-1]
     if len(body) != count + 1:
@@ -244,16 +284,21 @@ def parse_output(text, subcircuit):
     return OperatingPoint(tuple(records), _number(fields[1], f"line {number}"))
 
 
-def load_output(path, subcircuit):
+def load_output(path, subcircuit, instance=None):
     path = pathlib.Path(path)
     if not path.is_file():
         raise HeadroomError(f"no ngspice output at {path}")
-    return parse_output(path.read_text(), subcircuit)
+    return parse_output(path.read_text(), subcircuit, instance)
 
 
 # ----------------------------------------------------------------------------
 # Judging
 # ----------------------------------------------------------------------------
+
+def source_over(record, bias_net="VBIAS"):
+    return (record.base_net.upper() == bias_net.upper()
+            and record.ic_per_emitter > SOURCE_LIMIT)
+
 
 def conducting(record):
     return record.ic_per_emitter > CONDUCTING
@@ -298,14 +343,13 @@ def judge(point, bias_net="VBIAS"):
             reversed_count += 1
             failures.append(f"{record.name}: base current {record.ib:.3e} A, reversed by "
                             f"more than {REVERSAL * 1e9:g} nA")
-        if (record.base_net.upper() == bias_net.upper()
-                and record.ic_per_emitter > SOURCE_LIMIT):
+        if source_over(record, bias_net):
             failures.append(f"{record.name}: current source at "
                             f"{record.ic_per_emitter * 1e3:.3f} mA per emitter, above "
                             f"{SOURCE_LIMIT * 1e3:g} mA")
     if not point.bias_current > 0:
-        failures.append(f"{bias_net}: {point.bias_current:.3e} A, current does not flow "
-                        f"from the bias rail into the cell")
+        failures.append(f"{bias_net}: {point.bias_current:.3e} A, the rail current "
+                        f"is not drawn from the bias cell")
 
     margins = [margin_mv(record) for record in point.records]
     worst = min(range(len(margins)), key=margins.__getitem__)
@@ -315,32 +359,28 @@ def judge(point, bias_net="VBIAS"):
 
 
 # ----------------------------------------------------------------------------
-# Buffer testbench
+# Sign-off deck
 # ----------------------------------------------------------------------------
+# One bias cell, one buffer under test and its fanout-of-one load per input
+# state, with 0 V sources that measure each VBIAS port current.
 
-CELL           = "zt_buf_1"
-INSTANCE       = "xdut"
-BIAS_SOURCE    = "vbias"
 SWING          = 0.3      # V, input difference
-IREF           = 2.4e-3   # A, replica reference
-REPLICA_NX     = 3
-TAIL_RESISTOR  = "XRT"
-LOAD_W         = 3.0e-6   # m, loads of the fanout cell
-LOAD_L         = 1.175e-6
-STATES         = ("a_high", "a_low")
-DUT_NETS       = {"A": "a", "AN": "an", "Y": "y", "YN": "yn",
-                  "VBIAS": "bias", "VCC": "vccdut", "VEE": "0"}
-LOAD_NETS      = {"A": "y", "AN": "yn", "Y": "ly", "YN": "lyn",
-                  "VBIAS": "rail", "VCC": "vcc", "VEE": "0"}
-BENCH_FIELDS   = ("vbias", "swing", "cell", "supply")
+STATES         = {"a_high": "h", "a_low": "l"}
+SUMMARY_TAG    = "opbench"
+SUMMARY_FIELDS = ("vbias", "swing", "cell", "supply")
+CELLS          = (fixture.BIAS_CELL, fixture.BUFFER)
+DECK           = spice.ROOT / "benches" / "headroom.sp"
+NETLISTS       = spice.ROOT / "build" / "xschem"
+GENERATOR      = "python3 -m zatrim.headroom"
 
 
-def input_levels(corner, state):
-    vdd = corner["vdd"]
+def input_levels(state):
+    """A and AN of STATE as expressions of vdd."""
+    low = f"{{vdd-{SWING:g}}}"
     if state == "a_high":
-        return vdd, vdd - SWING
+        return "{vdd}", low
     if state == "a_low":
-        return vdd - SWING, vdd
+        return low, "{vdd}"
     raise HeadroomError(f"unknown input state {state!r}")
 
 
@@ -351,77 +391,148 @@ def _connect(subcircuit, nets):
         raise HeadroomError(f"{subcircuit.name}: no bench net for port {error}") from None
 
 
-def tail_size(subcircuit):
-    """Width and length of the tail resistor, which the replica copies."""
-    values = subcircuit.settings.get(TAIL_RESISTOR)
-    if not values or "w" not in values or "l" not in values:
-        raise HeadroomError(f"{subcircuit.name}: no w and l on {TAIL_RESISTOR}")
-    return values["w"], values["l"]
+def state_block(state, cells):
+    """Circuit lines and printed tables of one input state."""
+    tag = STATES[state]
+    high, low = input_levels(state)
+    bias, buffer = cells[fixture.BIAS_CELL], cells[fixture.BUFFER]
+    vcc, rail = f"vcc_{tag}", f"rail_{tag}"
+    parts = [
+        ("xbias", bias, {"VBIAS": f"bias_{tag}", "VCC": vcc, "VEE": "0"}, f"vrail_{tag}"),
+        ("xdut", buffer, {"A": f"a_{tag}", "AN": f"an_{tag}", "Y": f"y_{tag}",
+                          "YN": f"yn_{tag}", "VBIAS": f"bias_dut_{tag}",
+                          "VCC": f"vcc_dut_{tag}", "VEE": "0"}, f"vbias_dut_{tag}"),
+        ("xload", buffer, {"A": f"y_{tag}", "AN": f"yn_{tag}", "Y": f"ly_{tag}",
+                           "YN": f"lyn_{tag}", "VBIAS": f"bias_load_{tag}",
+                           "VCC": vcc, "VEE": "0"}, f"vbias_load_{tag}"),
+    ]
+
+    lines = [
+        f"* {state.replace('_', ' ')}",
+        f"vsupply_{tag} {vcc} 0 dc {{vdd}}",
+        f"vdut_{tag} {vcc} vcc_dut_{tag} dc 0",
+        f"va_{tag} a_{tag} 0 dc {high}",
+        f"van_{tag} an_{tag} 0 dc {low}",
+        f"vrail_{tag} bias_{tag} {rail} dc 0",
+        f"vbias_dut_{tag} {rail} bias_dut_{tag} dc 0",
+        f"vbias_load_{tag} {rail} bias_load_{tag} dc 0",
+    ]
+    controls = []
+    for name, subcircuit, nets, sense in parts:
+        instance = f"{name}_{tag}"
+        nodes = _connect(subcircuit, nets)
+        lines.append(f"{instance} {' '.join(nodes)} {subcircuit.name}")
+        controls.append(control_lines(subcircuit, instance, nodes, sense))
+    lines.append(fixture.load_resistor(f"xrly_{tag}", f"ly_{tag}", vcc, "0"))
+    lines.append(fixture.load_resistor(f"xrlyn_{tag}", f"lyn_{tag}", vcc, "0"))
+
+    summary = {"vbias": f"v({rail})", "swing": f"v(y_{tag})-v(yn_{tag})",
+               "cell": f"i(vdut_{tag})", "supply": f"-i(vsupply_{tag})"}
+    for field in SUMMARY_FIELDS:
+        controls.append(f"let ob_{tag}_{field} = {summary[field]}")
+    row = " ".join(f"$&ob_{tag}_{field}" for field in SUMMARY_FIELDS)
+    controls.append(f'echo "{SUMMARY_TAG} {state} {row}"')
+    return "\n".join(lines), "\n".join(controls)
 
 
-def replica_lines(width, length, output):
-    """Tail replica on IREF whose base voltage is copied to OUTPUT."""
-    return f"""iref   vcc    ref     dc {IREF:g}
-xqr    ref    ref     eref  0  npn13G2 Nx={REPLICA_NX}
-xrr    eref   0       0     rppd w={width} l={length} m=1 b=0
-ebias  {output:6s} 0       ref   0  1"""
+def bench_deck(cells):
+    """The headroom deck over CELLS, a dict of cell name to subcircuit."""
+    missing = [name for name in CELLS if name not in cells]
+    if missing:
+        raise HeadroomError(f"the headroom deck needs {', '.join(missing)}")
+    blocks = [state_block(state, cells) for state in STATES]
+    circuit = "\n\n".join(block[0] for block in blocks)
+    controls = "\n".join(block[1] for block in blocks)
+    return f"""* headroom  operating point of every npn13G2 in every drawn cell
+* Generated by {GENERATOR} from the schematic netlists. Do not edit.
 
-
-def buffer_deck(corner, netlist, subcircuit, state):
-    """Operating-point deck of zt_buf_1 with a fanout-of-one load."""
-    if subcircuit.name != CELL or len(subcircuit.ports) != len(DUT_NETS):
-        raise HeadroomError(f"the buffer bench needs {CELL} with ports "
-                            f"{' '.join(DUT_NETS)}, not {subcircuit.name}")
-    dut = _connect(subcircuit, DUT_NETS)
-    load = _connect(subcircuit, LOAD_NETS)
-    width, length = tail_size(subcircuit)
-    vdd = corner["vdd"]
-    high, low = input_levels(corner, state)
-    row = " ".join(f"$&ob_{field}" for field in BENCH_FIELDS)
-
-    # VBIAS is buffered by a unity-gain source so the base currents of the
-    # two cells do not load the replica. Only the DUT draws through vbias.
-    return f"""* op_check  {CELL} operating point, {state}
-{spice.model_lines(corner)}
-.include {netlist}
-
-* supplies and inputs
-vcc    vcc    0       dc {vdd:g}
-vdut   vcc    vccdut  dc 0
-va     a      0       dc {high:g}
-van    an     0       dc {low:g}
-
-* bias replica
-{replica_lines(width, length, "rail")}
-{BIAS_SOURCE}  rail   bias    dc 0
-
-* device under test and fanout-of-one load
-{INSTANCE}   {' '.join(dut)} {CELL}
-xload  {' '.join(load)} {CELL}
-xrly   vcc    ly      0     rppd w={LOAD_W:g} l={LOAD_L:g} m=1 b=0
-xrlyn  vcc    lyn     0     rppd w={LOAD_W:g} l={LOAD_L:g} m=1 b=0
+{circuit}
 
 .option gmin={GMIN:g}
-
-* The op at tt, 125 C and 4.94 V finds no solution from a cold start, so
-* the replica nodes get a starting point. The solution does not depend on it.
-.nodeset v(ref)={VBIAS_GUESS:g} v(bias)={VBIAS_GUESS:g}
 
 .control
 version -s
 op
-{control_lines(subcircuit, INSTANCE, dut, BIAS_SOURCE)}
-let ob_vbias = v(bias)
-let ob_swing = v(y) - v(yn)
-let ob_cell = i(vdut)
-let ob_supply = -i(vcc)
-echo "{BENCH_TAG} {row}"
+{controls}
 .endc
 .end
 """
 
 
-def parse_bench(text):
-    """Bias voltage, load-input swing and supply currents as a dict."""
-    return spice.named_row(text, BENCH_TAG, BENCH_FIELDS, HeadroomError)
+def schematic_cells(folder=None):
+    folder = pathlib.Path(folder or NETLISTS)
+    return {name: load_subcircuit(folder / f"{name}.spice", name)
+            for name in CELLS}
 
+
+def parse_summary(text):
+    """Bias, load swing and supply currents of each input state."""
+    found = {}
+    for number, fields in _tagged(text, SUMMARY_TAG):
+        if len(fields) != 1 + len(SUMMARY_FIELDS) or fields[0] not in STATES:
+            raise HeadroomError(f"line {number}: expected '{SUMMARY_TAG} <state> "
+                                f"{' '.join(SUMMARY_FIELDS)}'")
+        if fields[0] in found:
+            raise HeadroomError(f"line {number}: state {fields[0]} printed twice")
+        found[fields[0]] = {name: _number(value, f"line {number}")
+                            for name, value in zip(SUMMARY_FIELDS, fields[1:])}
+    if set(found) != set(STATES):
+        raise HeadroomError(f"summary rows for {sorted(found)}, expected {sorted(STATES)}")
+    return found
+
+
+def judge_output(text, cells):
+    """Verdict of every printed table, by instance."""
+    found = tables(text)
+    results = {}
+    for instance, table in found.items():
+        subcircuit = next((cell for name, cell in cells.items()
+                           if name.lower() == table["cell"]), None)
+        if subcircuit is None:
+            raise HeadroomError(f"{instance}: no netlist for cell {table['cell']}")
+        point = parse_output(text, subcircuit, instance)
+        results[instance] = (table["cell"], point, judge(point))
+    return results
+
+
+def totals(results):
+    """Worst margin, reversed count, least conducting VCE and failures."""
+    if not results:
+        raise HeadroomError("no device tables to judge")
+    verdicts = [(instance, verdict) for instance, (_, _, verdict) in results.items()]
+    worst = min(verdicts, key=lambda item: item[1].margin_mv)
+    least = min(verdicts, key=lambda item: item[1].vce_min_mv)
+    failures = [f"{instance}: {failure}" for instance, verdict in verdicts
+                for failure in verdict.failures]
+    points = [point for _, point, _ in results.values()]
+    return {
+        "sources_over": sum(source_over(record) for point in points for record in point.records),
+        "rail_pushed": sum(1 for point in points if not point.bias_current > 0),
+        "margin_mv": worst[1].margin_mv,
+        "worst": f"{worst[0]}.{worst[1].worst.lower()}",
+        "reversed": sum(verdict.reversed for _, verdict in verdicts),
+        "vce_min_mv": least[1].vce_min_mv,
+        "least": f"{least[0]}.{least[1].least.lower()}",
+        "failures": failures,
+    }
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(description="Write the headroom deck.")
+    parser.add_argument("--netlists", default=str(NETLISTS))
+    parser.add_argument("output", nargs="?", default=str(DECK))
+    args = parser.parse_args(argv)
+    try:
+        text = bench_deck(schematic_cells(args.netlists))
+    except HeadroomError as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -96,6 +96,21 @@ def run(deck, folder, name="run"):
     return result.stdout
 
 
+def print_figures(figures):
+    """Print (name, value, format) items as the 'name = number' lines benches judge."""
+    for name, value, spec in figures:
+        print(f"{name} = {value:{spec}}")
+
+
+def run_log(argv, error=SpiceError):
+    """Text of run.log in the folder named by ARGV or by SIGNOFF_DIR."""
+    folder = pathlib.Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise error(f"no run log at {log}")
+    return log.read_text()
+
+
 # ----------------------------------------------------------------------------
 # Output parsing
 # ----------------------------------------------------------------------------

@@ -81,7 +81,7 @@ def abstract(gds, name, directions):
     for metal in METALS:
         # only the top cell's pin shapes: the kit's PCells carry pin shapes too
         pin_region = layer_region(layout, cell, template.METAL_OF_PIN[metal], flat=False).merged()
-        metal_region = layer_region(layout, cell, metal)
+        metal_region = layer_region(layout, cell, metal).merged()
         for text, x, y in labels(layout, cell, template.TEXT_OF_PIN[metal]):
             point = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
             shapes = pin_region.interacting(point)
@@ -101,7 +101,7 @@ def abstract(gds, name, directions):
 
     obstructions = {}
     for metal in METALS:
-        region = layer_region(layout, cell, metal)
+        region = layer_region(layout, cell, metal).merged()
         for net in pins:
             if metal in pins[net]:
                 region -= pins[net][metal]
