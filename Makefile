@@ -15,8 +15,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := build/lef/zt_cml_site.lef $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all deps netlists gds lef signoff test ft clean
-all: deps netlists gds lef
+LIBS     := build/lib/zatrim_tt.lib build/lib/zatrim_slow.lib
+LIBCELLS := zt_buf_1 zt_bias_1
+
+.PHONY: all deps netlists gds lef extracted lib signoff test ft clean
+all: deps netlists gds lef lib
 
 # ----------------------------------------------------------------------------
 # Python packages and the xschem user folder
@@ -65,6 +68,21 @@ build/lef/zt_buf_1.lef: build/gds/zt_buf_1.gds zatrim/layout/lef.py
 build/lef/zt_bias_1.lef: build/gds/zt_bias_1.gds zatrim/layout/lef.py
 	$(PYTHON) -m zatrim.layout.lef --gds $< --cell zt_bias_1 \
 	  --pin VBIAS=OUTPUT:ANALOG $@
+
+# ----------------------------------------------------------------------------
+# Extraction and characterisation
+# ----------------------------------------------------------------------------
+
+extracted: $(CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/zatrim.toml
+	signoff extract signoff/zatrim.toml $*
+
+lib: $(LIBS)
+
+$(LIBS) &: $(LIBCELLS:%=build/extracted/%.spice) $(LIBCELLS:%=build/gds/%.gds) \
+           benches/characterise.py zatrim/characterise.py zatrim/verilog.py zatrim/fixture.py
+	$(PYTHON) benches/characterise.py
 
 # ----------------------------------------------------------------------------
 # Benches, sign-off and tests

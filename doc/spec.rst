@@ -251,16 +251,46 @@ RB2      rppd      w 0.5 µm, l 1.81 µm       0.2 mA
 The input load of 125 Ω and the tail current of 2.4 mA give the nominal
 swing of 300 mV single-ended (600 mVppd).
 
-4.3  Bias
----------
+4.3  Bias and Fixture
+---------------------
 
 VBIAS comes from zt_bias_1 (section 5), whose replica has the same current
 density and degeneration as QT, so the tail runs three replica units. The
+sign-off fixture of zt_buf_1 holds the extracted zt_bias_1 on VBIAS, which
+is left open to it, and a second zt_buf_1 as the fanout-of-one load, whose
+outputs go to VCC through rppd resistors of the input-resistor size. Every
+bench and the characteriser use this fixture. The
 operating point of every device, and the headroom over both corners, −40 °C
 and 125 °C, and 4.94 V and 5.46 V, are listed in *Headroom at Schematic
 Level*. With the bias cell in place the tail QT keeps 0.719 V of VCE at
 slow, −40 °C and 4.94 V, because the supply-tracking reference lowers the
 tail current at low supply.
+
+4.4  Characterisation
+---------------------
+
+The Liberty files lib/zatrim_tt.lib and lib/zatrim_slow.lib are written by
+``python3 benches/characterise.py`` from ngspice runs on the netlists that
+``signoff extract`` writes, in the sign-off fixture of section 4.3. A and AN
+are driven by complementary straight ramps between vdd − 0.3 V and vdd, and
+Y and YN carry equal load capacitors beside the fanout-of-one load. The
+tables hold five input transitions (3 ps to 50 ps, 20 % to 80 %) by five
+loads (1 fF to 40 fF). The input threshold is 50 % of the input levels, and
+the output thresholds (50 % for delay, 20 % and 80 % for transition) are
+shares of the output's own settled swing in each run. The transient options
+are those of the sign-off arcs check.
+
+The input capacitance of A and AN is the imaginary part of the input
+admittance at 1 GHz with A and AN driven in opposite phase, so the coupling
+between the two pins counts twice. The real part, the 125 Ω input
+resistor, is not a capacitance and is left out. VBIAS is measured the same
+way through a 0 V source from the rail. cell_leakage_power is the cell's
+own VCC current times vdd, 50.4 mW at tt, which includes the input
+resistor's current on the low input, as in a chain of buffers.
+
+The Verilog models in verilog/ are written from lib/zatrim_tt.lib. Their
+specify delays are the table entries at an input transition of 6 ps (about
+a zt_buf_1 output transition) and a load of 1 fF.
 
 5  Bias Generator zt_bias_1
 ===========================
@@ -434,41 +464,44 @@ The project's own rows in the sign-off configuration hold the limits
 below. Each must be met at both corners on the extracted netlists, with the
 extracted zt_bias_1 in the fixture.
 
-==================  ===========================================  ==========
-Row                 Figure                                       Limit
-==================  ===========================================  ==========
-headroom_source     current sources above 1.2 mA per emitter     0
-headroom_rail       VBIAS ports whose current is not drawn       0
-                    from the bias cell
-buf_swing           single-ended swing at the fanout-of-one      ≥ 250 mV
-                    load
-buf_max_rate        highest toggle rate with 0.7 of the          ≥ 50 GHz
-                    low-rate swing
-buf_delay           differential delay, 50 % crossings           ≤ 10 ps
-buf_power           supply power of one buffer                   ≤ 60 mW
-bias_vbias          VBIAS at vdd 4.94 V and 5.46 V               2.20 V to
-                                                                 2.60 V
-bias_replica        replica current per unit emitter             0.70 mA to
-                                                                 0.90 mA
-bias_load_shift     VBIAS change from no load to ten tail        ≤ 15 mV
-                    loads at β = 300
-bias_rail_sign      cases with current pushed into the bias      0
-                    cell
-bias_fanout         cells fed by one bias cell                   ≥ 10
-term_resistance     resistance of each termination arm           44 Ω to
-                                                                 56 Ω
-pdly_monotonic      codes whose delay does not exceed the        0
-                    code below
-pdly_largest_step   step limit of the trim-step study less the   ≥ 0 fs
-                    largest step
-pdly_nonlinearity   worst step nonlinearity (reported only)      ≤ 1 LSB
-dec_unpowered       tail switches on with VDD at VEE or EN low   0
-wiring_current      current-mode nets over a metal or cut limit  0
-rail_drop_vee       VEE drop from the bias cell to any tail      ≤ 15 mV
-rail_drop_vbias     VBIAS drop along the track                   ≤ 15 mV
-demo_error          timing error at the best code over that at   ≤ 0.5
-                    code 0
-==================  ===========================================  ==========
+===================  ===========================================  ==========
+Row                  Figure                                       Limit
+===================  ===========================================  ==========
+headroom_source      current sources above 1.2 mA per emitter     0
+headroom_rail        VBIAS ports whose current is not drawn       0
+                     from the bias cell
+buf_swing            single-ended swing at the fanout-of-one      ≥ 250 mV
+                     load
+buf_max_rate         highest toggle rate with 0.7 of the          ≥ 50 GHz
+                     low-rate swing
+buf_rate_crosscheck  maximum toggle rate over the −3 dB           0.885 to
+                     bandwidth (1.327 for a single pole and the   1.99
+                     bench's drive, within a factor of 1.5)
+buf_delay            differential delay, 50 % crossings           ≤ 10 ps
+buf_power            supply power of one buffer                   ≤ 60 mW
+bias_vbias           VBIAS at vdd 4.94 V and 5.46 V               2.20 V to
+                                                                  2.60 V
+bias_replica         replica current per unit emitter             0.70 mA to
+                                                                  0.90 mA
+bias_load_shift      VBIAS change from no load to ten tail        ≤ 15 mV
+                     loads at β = 300
+bias_rail_sign       cases with current pushed into the bias      0
+                     cell
+bias_fanout          cells fed by one bias cell                   ≥ 10
+term_resistance      resistance of each termination arm           44 Ω to
+                                                                  56 Ω
+pdly_monotonic       codes whose delay does not exceed the        0
+                     code below
+pdly_largest_step    step limit of the trim-step study less the   ≥ 0 fs
+                     largest step
+pdly_nonlinearity    worst step nonlinearity (reported only)      ≤ 1 LSB
+dec_unpowered        tail switches on with VDD at VEE or EN low   0
+wiring_current       current-mode nets over a metal or cut limit  0
+rail_drop_vee        VEE drop from the bias cell to any tail      ≤ 15 mV
+rail_drop_vbias      VBIAS drop along the track                   ≤ 15 mV
+demo_error           timing error at the best code over that at   ≤ 0.5
+                     code 0
+===================  ===========================================  ==========
 
 The 15 mV drops cost 1.05 % of tail current against 1.4 V of degeneration.
 The headroom rows of section 2 are the locked specification's own, and

@@ -1,0 +1,284 @@
+# ============================================================================
+# test_characterise.py  Edge measurement, tables, Liberty and Verilog
+# ============================================================================
+
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from zatrim import characterise, spice, verilog
+from zatrim.characterise import CharacteriseError, Point
+from zatrim.verilog import VerilogError
+
+ROOT   = pathlib.Path(__file__).resolve().parent.parent
+CASES  = pathlib.Path(__file__).resolve().parent / "cases" / "characterise"
+CORNER = spice.corners()["tt"]
+VDD    = CORNER["vdd"]
+
+
+def ramp(times, start, length, first, last):
+    share = np.clip((times - start) / length, 0.0, 1.0)
+    return first + (last - first) * share
+
+
+# ----------------------------------------------------------------------------
+# Crossings and edges
+# ----------------------------------------------------------------------------
+
+def test_crossing_interpolates():
+    times = np.array([0.0, 1.0, 2.0])
+    assert characterise.crossing(times, [0.0, 1.0, 1.0], 0.25, True) == pytest.approx(0.25)
+    assert characterise.crossing(times, [1.0, 1.0, 0.0], 0.25, False) == pytest.approx(1.75)
+
+
+def test_crossing_takes_the_first_in_either_order():
+    times = np.arange(6.0)
+    twice = [0, 1, 0, 1, 0, 1]
+    assert characterise.crossing(times, twice, 0.5, True) == pytest.approx(0.5)
+    assert characterise.crossing(times, twice, 0.5, False) == pytest.approx(1.5)
+
+
+def test_crossing_missing_fails():
+    with pytest.raises(CharacteriseError, match="no rising crossing"):
+        characterise.crossing(np.arange(3.0), [0, 0.1, 0.2], 0.5, True)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_of_straight_ramps(rising):
+    times = np.linspace(0, 100e-12, 2001)
+    low, high = VDD - 0.3, VDD
+    first, last = (low, high) if rising else (high, low)
+    source = ramp(times, 10e-12, 10e-12, first, last)       # crosses 50 % at 15 ps
+    out_first, out_last = (VDD - 0.3, VDD) if rising else (VDD, VDD - 0.3)
+    output = ramp(times, 20e-12, 20e-12, out_first, out_last)  # 50 % at 30 ps
+    edge = characterise.measure_edge(times, source, output, (low, high))
+    assert edge.delay == pytest.approx(0.015, abs=1e-6)
+    assert edge.transition == pytest.approx(0.012, abs=1e-6)
+
+
+def test_unequal_edges_in_both_orders():
+    times = np.linspace(0, 100e-12, 2001)
+    levels = (VDD - 0.3, VDD)
+    source = ramp(times, 10e-12, 10e-12, VDD - 0.3, VDD)
+    slow = ramp(times, 20e-12, 40e-12, VDD - 0.3, VDD)
+    fast = ramp(times, 20e-12, 10e-12, VDD, VDD - 0.3)
+    assert characterise.measure_edge(times, source, slow, levels).transition == \
+        pytest.approx(0.024, abs=1e-6)
+    assert characterise.measure_edge(times, source, fast, levels).transition == \
+        pytest.approx(0.006, abs=1e-6)
+
+
+def test_thresholds_follow_the_settled_swing():
+    # a 0.2 V swing moves the 50 % point to 0.1 V from its start
+    times = np.linspace(0, 100e-12, 2001)
+    source = ramp(times, 10e-12, 10e-12, VDD - 0.3, VDD)
+    output = ramp(times, 20e-12, 20e-12, VDD - 0.2, VDD)
+    edge = characterise.measure_edge(times, source, output, (VDD - 0.3, VDD))
+    assert edge.delay == pytest.approx(0.015, abs=1e-6)
+
+
+def test_flat_output_fails():
+    times = np.linspace(0, 100e-12, 201)
+    source = ramp(times, 10e-12, 10e-12, VDD - 0.3, VDD)
+    with pytest.raises(CharacteriseError, match="does not switch"):
+        characterise.measure_edge(times, source, np.full_like(times, VDD), (VDD - 0.3, VDD))
+
+
+def test_real_runs():
+    rise = characterise.measure_run(characterise.load_run(CASES / "rise.txt", CORNER), CORNER)
+    fall = characterise.measure_run(characterise.load_run(CASES / "fall.txt", CORNER), CORNER)
+    for edges in (rise, fall):
+        for edge in edges.values():
+            assert 0.002 < edge.delay < 0.02 and 0.001 < edge.transition < 0.02
+    # Y falls faster than it rises: its fall is the tail switching on
+    assert fall["y"].transition < rise["y"].transition
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_missing_waveform_fails():
+    with pytest.raises(CharacteriseError, match="no waveform"):
+        characterise.load_run(CASES / "absent.txt", CORNER)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1 2 3\n4 5 6\n", "columns"),
+    ("1 2 x 4 5 6\n" * 20, "unreadable"),
+    ("1 2 3 4 5 nan\n" * 20, "not finite"),
+])
+def test_garbled_waveform_fails(tmp_path, text, message):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.load_run(path, CORNER)
+
+
+LOG = """characterise idle 0.0097
+characterise capacitance 4.1e-05 3.9e-05
+characterise bias 0.0001
+characterise done 50
+"""
+
+
+def test_log_figures():
+    idle, capacitance, bias = characterise.parse_log(LOG)
+    assert idle == pytest.approx(0.0097)
+    assert capacitance[0] == pytest.approx(4.1e-05 / (2 * np.pi * 1e9))
+    assert bias == pytest.approx(1e-4 / (2 * np.pi * 1e9))
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOG.replace("characterise done 50\n", ""), "done"),
+    (LOG.replace("done 50", "done 49"), "did not finish"),
+    (LOG.replace("4.1e-05 3.9e-05", "4.1e-05"), "capacitance"),
+    (LOG.replace("0.0097", "x"), "not a number"),
+    ("", "empty"),
+])
+def test_bad_log_fails(text, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.parse_log(text)
+
+
+def test_missing_table_point_fails():
+    edge = characterise.Edge(0.005, 0.004)
+    results = {point: {"y": edge, "yn": edge} for point in characterise.points()[1:]}
+    with pytest.raises(CharacteriseError, match="missing"):
+        characterise.tables(results)
+
+
+def test_tables_place_edges_by_sense():
+    results = {}
+    for point in characterise.points():
+        rising = point.edge == "rise"
+        results[point] = {"y": characterise.Edge(0.001 if rising else 0.002, 0.003),
+                          "yn": characterise.Edge(0.004 if rising else 0.005, 0.006)}
+    grids = characterise.tables(results)
+    assert np.all(grids["y"]["cell_rise"] == 0.001) and np.all(grids["y"]["cell_fall"] == 0.002)
+    # A rising makes YN fall
+    assert np.all(grids["yn"]["cell_fall"] == 0.004) and np.all(grids["yn"]["cell_rise"] == 0.005)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def test_deck_ramps_and_loads():
+    text = characterise.deck(CORNER, ["buf.spice", "bias.spice"], "tt")
+    assert "xbias vbias vcc 0 zt_bias_1" in text
+    assert "xload y yn load_y load_yn vbias vcc 0 zt_buf_1" in text
+    assert ".option gmin=1e-12" in text
+    assert text.count("tran ") == len(characterise.points())
+    a, an = characterise.ramp(CORNER, Point(0.006, 0.001, "rise"))
+    # 6 ps from 20 % to 80 % is a 10 ps ramp
+    assert a == "0 4.9 4e-11 4.9 5e-11 5.2 1000 5.2"
+    assert an == "0 5.2 4e-11 5.2 5e-11 4.9 1000 4.9"
+
+
+# ----------------------------------------------------------------------------
+# Liberty and Verilog
+# ----------------------------------------------------------------------------
+
+def library_text(tmp_path):
+    edge = characterise.Edge(0.005, 0.004)
+    results = {point: {"y": edge, "yn": characterise.Edge(0.006, 0.003)}
+               for point in characterise.points()}
+    cell = characterise.buffer_cell(1727.3, characterise.tables(results), [0.0066, 0.0062],
+                                    0.017, 5.04e7)
+    group = characterise.library("tt", CORNER, [cell, characterise.bias_cell(740.28)])
+    path = tmp_path / "zatrim_tt.lib"
+    path.write_text(characterise.liberty_text(group, "a test"))
+    return path
+
+
+PORTS = {"zt_buf_1": "A AN Y YN VBIAS VCC VEE".split(), "zt_bias_1": ["VBIAS", "VCC", "VEE"]}
+
+
+def test_liberty_reads_back(tmp_path):
+    from liberty.parser import parse_liberty
+    library = parse_liberty(library_text(tmp_path).read_text())
+    cells = {str(cell.args[0]): cell for cell in library.get_groups("cell")}
+    assert set(cells) == {"zt_buf_1", "zt_bias_1"}
+    pins = {str(pin.args[0]): pin for pin in cells["zt_buf_1"].get_groups("pin")}
+    assert float(pins["A"]["capacitance"]) == pytest.approx(0.0066)
+    timing = pins["YN"].get_groups("timing")[0]
+    assert str(timing["timing_sense"]) == "negative_unate"
+    assert timing.get_groups("cell_rise")[0].get_array("values").shape == (5, 5)
+
+
+def test_verilog_from_liberty(tmp_path):
+    written = verilog.write(library_text(tmp_path), PORTS, tmp_path / "v", "a test")
+    text = (tmp_path / "v" / "zt_buf_1.v").read_text()
+    assert "module zt_buf_1 (A, AN, Y, YN, VBIAS, VCC, VEE);" in text
+    assert "assign YN = ~A;" in text
+    assert "(A => Y) = (5.000, 5.000);" in text
+    assert "(A => YN) = (6.000, 6.000);" in text
+    assert len(written) == 2
+    assert "specify" not in (tmp_path / "v" / "zt_bias_1.v").read_text()
+
+
+def test_verilog_needs_matching_ports(tmp_path):
+    path = library_text(tmp_path)
+    with pytest.raises(VerilogError, match="differ"):
+        verilog.write(path, dict(PORTS, zt_buf_1=["A", "Y"]), tmp_path / "v", "a test")
+    with pytest.raises(VerilogError, match="no port order"):
+        verilog.write(path, {"zt_buf_1": PORTS["zt_buf_1"]}, tmp_path / "v", "a test")
+
+
+def test_verilog_bad_liberty_fails(tmp_path):
+    with pytest.raises(VerilogError, match="no Liberty"):
+        verilog.write(tmp_path / "absent.lib", PORTS, tmp_path, "a test")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) { cell (y) { pin (A) ")
+    with pytest.raises(VerilogError, match="unreadable"):
+        verilog.write(garbled, PORTS, tmp_path, "a test")
+    with pytest.raises(VerilogError, match="plain expression"):
+        verilog.expression('"A ? B : C"')
+
+
+def test_committed_models_match_the_liberty():
+    typical = ROOT / "lib" / "zatrim_tt.lib"
+    for cell, ports in PORTS.items():
+        from liberty.parser import parse_liberty
+        library = parse_liberty(typical.read_text())
+        group = next(group for group in library.get_groups("cell") if group.args[0] == cell)
+        committed = (ROOT / "verilog" / f"{cell}.v").read_text()
+        assert verilog.module(group, ports) in committed
+
+
+# ----------------------------------------------------------------------------
+# Hand calculation of the input capacitance
+# ----------------------------------------------------------------------------
+
+def test_input_capacitance_by_hand():
+    from liberty.parser import parse_liberty
+    library = parse_liberty((ROOT / "lib" / "zatrim_tt.lib").read_text())
+    buffer = next(group for group in library.get_groups("cell") if group.args[0] == "zt_buf_1")
+    pins = {str(pin.args[0]): pin for pin in buffer.get_groups("pin")}
+    measured = float(pins["A"]["capacitance"]) * 1e-12
+
+    netlist = ROOT / "build" / "extracted" / "zt_buf_1.spice"
+    result = subprocess.run(["make", str(netlist.relative_to(ROOT))], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"cannot extract zt_buf_1:\n{result.stdout}{result.stderr}")
+    wiring = 0.0
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("Cw"):
+            continue
+        nets = [re.sub(r"__.*", "", net) for net in fields[1:3]]
+        value = float(fields[3])
+        if nets.count("A") == 1:
+            # AN swings the other way, so its coupling counts twice
+            wiring += 2 * value if "AN" in nets else value
+
+    # base-collector of Q1A at zero bias (cbco + cjc of one emitter in the kit's model)
+    junction = (2.36e-15 + 1.53e-15) * 0.25
+    hand = wiring + junction
+    print(f"input capacitance {measured * 1e15:.2f} fF, by hand {hand * 1e15:.2f} fF")
+    assert 1 / 1.5 < measured / hand < 1.5

@@ -1,0 +1,354 @@
+# ============================================================================
+# characterise.py  Delay and transition tables of current-mode cells
+# ============================================================================
+
+import collections
+import pathlib
+
+import numpy as np
+
+from zatrim import fixture, spice
+
+SLEWS      = (0.003, 0.006, 0.012, 0.025, 0.05)     # ns, 20-80 % of the input swing
+LOADS      = (0.001, 0.005, 0.01, 0.02, 0.04)       # pF on Y and on YN
+SWING      = 0.3          # V, input levels vdd - 0.3 and vdd
+THRESHOLD  = 0.5
+SLEW_LOW   = 0.2
+SLEW_HIGH  = 0.8
+START      = 40e-12       # s, quiet time before the input edge
+SETTLE     = 2e-9         # s, after the edge
+POINTS     = 200          # print steps per run
+CAP_FREQ   = 1e9          # Hz, input capacitance from the AC admittance
+EDGES      = ("rise", "fall")
+OUTPUTS    = ("y", "yn")
+COLUMNS    = ("a", "an", "y", "yn", "supply")
+
+Point = collections.namedtuple("Point", "slew load edge")
+Edge  = collections.namedtuple("Edge", "delay transition")
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def points():
+    return [Point(slew, load, edge) for slew in SLEWS for load in LOADS for edge in EDGES]
+
+
+def ramp(corner, point):
+    """PWL pairs of A and AN for one edge, as ngspice vectors."""
+    vdd = corner["vdd"]
+    low, high = vdd - SWING, vdd
+    length = point.slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    first, last = (low, high) if point.edge == "rise" else (high, low)
+    times = (0.0, START, START + length, 1000.0)
+
+    def pwl(start, end):
+        return " ".join(f"{time:g} {level:g}" for time, level in zip(times, (start, start, end, end)))
+
+    return pwl(first, last), pwl(last, first)
+
+
+def header(corner):
+    mos = spice.MOS[corner["process"]]
+    return "\n".join([
+        spice.model_lines(corner),
+        f".lib cornerMOShv.lib {mos}",
+        f".param vdd={corner['vdd']:g}",
+    ])
+
+
+def deck(corner, netlists, name):
+    """One ngspice run over every table point of one corner, and the input AC."""
+    vdd = corner["vdd"]
+    includes = "\n".join(f".include {path}" for path in netlists)
+    control = []
+    for index, point in enumerate(points()):
+        a, an = ramp(corner, point)
+        tstop = START + point.slew * 1e-9 / (SLEW_HIGH - SLEW_LOW) + SETTLE
+        step = tstop / POINTS
+        control += [
+            f"alter @va[pwl] = [ {a} ]",
+            f"alter @van[pwl] = [ {an} ]",
+            f"alter cload_y = {point.load * 1e-12:g}",
+            f"alter cload_yn = {point.load * 1e-12:g}",
+            f"tran {step:g} {tstop:g} 0 {10 * step:g}",
+            f"wrdata {name}.{index}.txt v(a) v(an) v(y) v(yn) i(vdut)",
+            "destroy all",
+        ]
+    start_a, start_an = ramp(corner, points()[0])
+    fixture_lines = fixture.buffer_fixture(
+        {"Y": "y", "YN": "yn", "VBIAS": "vbias", "VCC": "vcc", "VEE": "0"})
+    return f"""* characterise  zt_buf_1 at {name}
+{header(corner)}
+{includes}
+
+vsupply vcc     0      dc {vdd:g}
+vdut    vcc     vccdut dc 0
+vbsense vbias   vbiasdut dc 0 ac 0
+xdut    a an y yn vbiasdut vccdut 0 zt_buf_1
+{fixture_lines}
+va      a       0      dc {vdd:g} ac 1 pwl({start_a})
+van     an      0      dc {vdd - SWING:g} ac -1 pwl({start_an})
+cload_y   y     0      1f
+cload_yn  yn    0      1f
+
+.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={vdd * 1e-9:g}
+.option gmin=1e-12
+
+.control
+set wr_singlescale
+version -s
+op
+let idle = i(vdut)
+echo "characterise idle $&idle"
+ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}
+let ya = imag(-i(va))
+let yan = imag(i(van))
+echo "characterise capacitance $&ya $&yan"
+destroy all
+alter @va[acmag] = 0
+alter @van[acmag] = 0
+alter @vbsense[acmag] = 1
+ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}
+let yb = imag(-i(vbsense))
+echo "characterise bias $&yb"
+destroy all
+{chr(10).join(control)}
+echo "characterise done {len(points())}"
+quit
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def crossing(times, values, level, rising):
+    """First time VALUES cross LEVEL in the given sense, linearly interpolated."""
+    shifted = np.asarray(values) - level
+    if rising:
+        found = np.nonzero((shifted[:-1] < 0) & (shifted[1:] >= 0))[0]
+    else:
+        found = np.nonzero((shifted[:-1] > 0) & (shifted[1:] <= 0))[0]
+    if not len(found):
+        raise CharacteriseError(f"no {'rising' if rising else 'falling'} crossing of {level:g} V")
+    index = found[0]
+    t0, t1 = times[index], times[index + 1]
+    v0, v1 = shifted[index], shifted[index + 1]
+    return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+
+
+def measure_edge(times, source, output, source_levels):
+    """Delay and 20-80 % transition of OUTPUT after an edge of SOURCE.
+
+    The output's thresholds are shares of its own settled swing, from the
+    first to the last sample, which is how sign-off measures it too.
+    """
+    low, high = source_levels
+    source_rising = source[-1] > source[0]
+    start = crossing(times, source, low + THRESHOLD * (high - low), source_rising)
+
+    first, last = output[0], output[-1]
+    swing = last - first
+    if abs(swing) < 1e-3:
+        raise CharacteriseError(f"output does not switch ({first:.4f} V to {last:.4f} V)")
+    rising = swing > 0
+
+    def at(share):
+        return crossing(times, output, first + share * swing, rising)
+
+    delay = at(THRESHOLD) - start
+    transition = abs(at(SLEW_HIGH) - at(SLEW_LOW))
+    return Edge(delay * 1e9, transition * 1e9)
+
+
+def load_run(path, corner):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise CharacteriseError(f"{path}: unreadable waveform: {error}") from None
+    if data.shape[1] != 1 + len(COLUMNS) or data.shape[0] < 10:
+        raise CharacteriseError(f"{path}: expected {1 + len(COLUMNS)} columns and a "
+                                f"waveform, found shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise CharacteriseError(f"{path}: waveform holds values that are not finite")
+    return data
+
+
+def measure_run(data, corner):
+    """Edges of Y and YN from one run, keyed by output."""
+    times = data[:, 0]
+    source = data[:, 1]
+    levels = (corner["vdd"] - SWING, corner["vdd"])
+    return {name: measure_edge(times, source, data[:, 1 + COLUMNS.index(name)], levels)
+            for name in OUTPUTS}
+
+
+def parse_log(text):
+    """Idle supply current and the input capacitances from the run log."""
+    rows = spice.tagged(text, "characterise", CharacteriseError)
+    found = {fields[0]: (number, fields[1:]) for number, fields in rows if fields}
+    for key, count in (("idle", 1), ("capacitance", 2), ("bias", 1), ("done", 1)):
+        if key not in found or len(found[key][1]) != count:
+            raise CharacteriseError(f"no complete 'characterise {key}' row in the log")
+    if found["done"][1] != [str(len(points()))]:
+        raise CharacteriseError("the run did not finish every table point")
+    where = f"line {found['idle'][0]}"
+    idle = spice.number(found["idle"][1][0], where, CharacteriseError)
+    omega = 2 * np.pi * CAP_FREQ
+    where = f"line {found['capacitance'][0]}"
+    capacitance = [spice.number(field, where, CharacteriseError) / omega
+                   for field in found["capacitance"][1]]
+    where = f"line {found['bias'][0]}"
+    bias = spice.number(found["bias"][1][0], where, CharacteriseError) / omega
+    return idle, capacitance, bias
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+# Arc of each input edge and output: (timing sense, output edge)
+ARCS = {("rise", "y"): "rise", ("fall", "y"): "fall",
+        ("rise", "yn"): "fall", ("fall", "yn"): "rise"}
+
+
+def tables(results):
+    """cell_rise, cell_fall, rise_transition and fall_transition per output.
+
+    RESULTS maps each Point to {output: Edge}. Rows are input slews and
+    columns loads, in ns.
+    """
+    found = {}
+    for output in OUTPUTS:
+        grids = {key: np.full((len(SLEWS), len(LOADS)), np.nan) for key in
+                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        for point, edges in results.items():
+            sense = ARCS[(point.edge, output)]
+            row, column = SLEWS.index(point.slew), LOADS.index(point.load)
+            grids[f"cell_{sense}"][row, column] = edges[output].delay
+            grids[f"{sense}_transition"][row, column] = edges[output].transition
+        for key, grid in grids.items():
+            if np.isnan(grid).any():
+                raise CharacteriseError(f"{output} {key}: table points are missing")
+        found[output] = grids
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+TEMPLATE = "zt_delay_5x5"
+UNITS = [
+    ("delay_model", "table_lookup"),
+    ("time_unit", '"1ns"'),
+    ("voltage_unit", '"1V"'),
+    ("current_unit", '"1uA"'),
+    ("leakage_power_unit", '"1nW"'),
+    ("pulling_resistance_unit", '"1kohm"'),
+    ("capacitive_load_unit", (1, "pf")),
+    ("input_threshold_pct_rise", THRESHOLD * 100),
+    ("input_threshold_pct_fall", THRESHOLD * 100),
+    ("output_threshold_pct_rise", THRESHOLD * 100),
+    ("output_threshold_pct_fall", THRESHOLD * 100),
+    ("slew_lower_threshold_pct_rise", SLEW_LOW * 100),
+    ("slew_lower_threshold_pct_fall", SLEW_LOW * 100),
+    ("slew_upper_threshold_pct_rise", SLEW_HIGH * 100),
+    ("slew_upper_threshold_pct_fall", SLEW_HIGH * 100),
+    ("slew_derate_from_library", 1),
+    ("nom_process", 1),
+]
+
+
+def _attribute(name, value):
+    from liberty.types import Attribute, EscapedString
+    if isinstance(value, str) and value.startswith('"'):
+        value = EscapedString(value.strip('"'))
+    elif isinstance(value, tuple):
+        value = list(value)
+    return Attribute(name, value)
+
+
+def _group(kind, name=None, attributes=(), groups=()):
+    from liberty.types import Group
+    group = Group(kind, [name] if name is not None else [])
+    group.attributes.extend(_attribute(key, value) for key, value in attributes)
+    group.groups.extend(groups)
+    return group
+
+
+def _numbers(values, digits=5):
+    return '"' + ", ".join(f"{value:.{digits}f}" for value in values) + '"'
+
+
+def _table(kind, grid):
+    from liberty.types import Attribute, EscapedString
+    table = _group(kind, TEMPLATE)
+    table.attributes.append(Attribute("values", [EscapedString(_numbers(row).strip('"'))
+                                                 for row in grid]))
+    return table
+
+
+def _supplies():
+    return [
+        _group("pg_pin", "VCC", [("voltage_name", "VCC"), ("pg_type", "primary_power")]),
+        _group("pg_pin", "VEE", [("voltage_name", "VEE"), ("pg_type", "primary_ground")]),
+    ]
+
+
+def buffer_cell(area, grids, capacitance, bias_capacitance, leakage):
+    """Liberty group of zt_buf_1 from its tables and measured input figures."""
+    inputs = [_group("pin", pin, [("direction", "input"), ("capacitance", round(value, 6))])
+              for pin, value in (("A", capacitance[0]), ("AN", capacitance[1]),
+                                 ("VBIAS", bias_capacitance))]
+    outputs = []
+    for pin, function, sense in (("Y", '"A"', "positive_unate"), ("YN", '"!A"', "negative_unate")):
+        grid = grids[pin.lower()]
+        timing = _group("timing", None, [("related_pin", '"A"'), ("timing_sense", sense)],
+                        [_table(kind, grid[kind]) for kind in
+                         ("cell_rise", "rise_transition", "cell_fall", "fall_transition")])
+        outputs.append(_group("pin", pin, [("direction", "output"), ("function", function)],
+                              [timing]))
+    return _group("cell", "zt_buf_1",
+                  [("area", round(area, 4)), ("cell_leakage_power", round(leakage, 1))],
+                  _supplies() + inputs + outputs)
+
+
+def bias_cell(area):
+    pin = _group("pin", "VBIAS", [("direction", "output")])
+    return _group("cell", "zt_bias_1", [("area", round(area, 4))], _supplies() + [pin])
+
+
+def library(name, corner, cells):
+    vdd = corner["vdd"]
+    template = _group("lu_table_template", TEMPLATE, [
+        ("variable_1", "input_net_transition"),
+        ("variable_2", "total_output_net_capacitance"),
+        ("index_1", (_numbers(SLEWS, 4),)),
+        ("index_2", (_numbers(LOADS, 4),)),
+    ])
+    conditions = _group("operating_conditions", name, [
+        ("process", 1), ("temperature", corner["temp"]), ("voltage", vdd)])
+    attributes = UNITS + [
+        ("nom_temperature", corner["temp"]),
+        ("nom_voltage", vdd),
+        ("default_operating_conditions", name),
+        ("voltage_map", ("VCC", vdd)),
+        ("voltage_map", ("VEE", 0)),
+    ]
+    return _group("library", f"zatrim_{name}", attributes, [conditions, template] + list(cells))
+
+
+def liberty_text(group, generator):
+    return f"/* Generated by {generator} from ngspice runs on the extracted netlists. */\n\n{group}\n"

@@ -35,3 +35,13 @@ Run the tests:
     make test
 
 Both install the Python packages they need and create `~/.xschem`. All build output goes to `build/`.
+
+`make signoff` exports the schematics, draws the layouts, writes the LEFs, extracts the cells with `signoff extract` and characterises them (`benches/characterise.py`), then runs the sign-off. The committed views in `lef/`, `lib/` and `verilog/` must equal the ones just built, which the sign-off checks.
+
+The documents in `doc/` are the cell specification (`spec.rst`), the design review (`design_review.rst`) and the generated reports below, each written by the script named in its first line:
+
+| Document | Script |
+|---|---|
+| `doc/headroom.rst` | `python3 benches/op_check.py` |
+| `doc/datasheet.rst` | `python3 benches/datasheet.py` |
+| `doc/ft_density.rst` | `python3 benches/ft_density.py` |
