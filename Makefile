@@ -18,7 +18,7 @@ LEFS     := build/lef/zt_cml_site.lef $(CELLS:%=build/lef/%.lef)
 LIBS     := build/lib/zatrim_tt.lib build/lib/zatrim_slow.lib
 LIBCELLS := zt_buf_1 zt_bias_1
 
-.PHONY: all deps netlists gds lef extracted lib signoff test ft clean
+.PHONY: all deps netlists gds lef extracted lib study signoff test ft clean
 all: deps netlists gds lef lib
 
 # ----------------------------------------------------------------------------
@@ -90,6 +90,9 @@ $(LIBS) &: $(LIBCELLS:%=build/extracted/%.spice) $(LIBCELLS:%=build/gds/%.gds) \
 
 ft:
 	$(PYTHON) benches/ft_density.py
+
+study: deps
+	$(PYTHON) benches/study.py
 
 signoff: all
 	signoff run signoff/zatrim.toml

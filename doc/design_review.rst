@@ -69,8 +69,11 @@ signoff/pending.
      - serious as reported, corrected
      - The study runs before the interpolator is designed, with centred
        windows and band-limited DAC outputs, and sets the step limit.
-     - Pending: zatrim:spec:pdly_largest_step (study and zt_pdly_1 not
-       built).
+     - *Trim-Step Study* (``python3 benches/study.py``): with centred
+       windows the model loses 1.58 and 2.58 bit at 0.5 and 1 ps (paper 1.6
+       and 2.4), and the step limit is 300 fs at 120 GS/s. The row on the
+       largest step waits for zt_pdly_1: pending
+       zatrim:spec:pdly_largest_step.
    * - 6
      - A TopMetal1 stripe, a thin via stack and a 0.5 µm VBIAS track
        dropped 6 mV to 54 mV against 0.25 V of degeneration, moving tail

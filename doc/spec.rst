@@ -423,6 +423,12 @@ picoseconds while its drain discharges after a code step. N, the unit size
 and the tail current are chosen with the headroom rules over every code at
 −40 °C before the layout.
 
+The largest step of zt_pdly_1 must be at most 300 fs at both corners. This is
+the step whose half-step residual costs at most 0.5 bit of an ideal 8-bit
+converter at 120 GS/s at every output frequency, from *Trim-Step Study*,
+section 5. That study recommends N = 6 with one zt_buf_1 stage as the tap
+spacing, or N = 5 with a tap spacing of at most 5.96 ps at both corners.
+
 7.2  Clocked Selector zt_sel21_1
 --------------------------------
 
@@ -492,8 +498,8 @@ term_resistance      resistance of each termination arm           44 Ω to
                                                                   56 Ω
 pdly_monotonic       codes whose delay does not exceed the        0
                      code below
-pdly_largest_step    step limit of the trim-step study less the   ≥ 0 fs
-                     largest step
+pdly_largest_step    300 fs, the step limit of the trim-step      ≥ 0 fs
+                     study, less the largest step
 pdly_nonlinearity    worst step nonlinearity (reported only)      ≤ 1 LSB
 dec_unpowered        tail switches on with VDD at VEE or EN low   0
 wiring_current       current-mode nets over a metal or cut limit  0

@@ -45,3 +45,4 @@ The documents in `doc/` are the cell specification (`spec.rst`), the design revi
 | `doc/headroom.rst` | `python3 benches/op_check.py` |
 | `doc/datasheet.rst` | `python3 benches/datasheet.py` |
 | `doc/ft_density.rst` | `python3 benches/ft_density.py` |
+| `doc/study.rst` | `make study` (`python3 benches/study.py`, plots in `build/study/`) |
