@@ -9,14 +9,14 @@ export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH   := $(CURDIR)
 
-CELLS    := zt_buf_1 zt_bias_1
+CELLS    := zt_buf_1 zt_bias_1 zt_term50_1
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := build/lef/zt_cml_site.lef $(CELLS:%=build/lef/%.lef)
 
 LIBS     := build/lib/zatrim_tt.lib build/lib/zatrim_slow.lib
-LIBCELLS := zt_buf_1 zt_bias_1
+LIBCELLS := zt_buf_1 zt_bias_1 zt_term50_1
 
 .PHONY: all deps netlists gds lef extracted lib study signoff test ft clean
 all: deps netlists gds lef lib
@@ -64,6 +64,10 @@ build/lef/zt_buf_1.lef: build/gds/zt_buf_1.gds zatrim/layout/lef.py
 	$(PYTHON) -m zatrim.layout.lef --gds $< --cell zt_buf_1 \
 	  --pin A=INPUT --pin AN=INPUT --pin Y=OUTPUT --pin YN=OUTPUT \
 	  --pin VBIAS=INPUT:ANALOG $@
+
+build/lef/zt_term50_1.lef: build/gds/zt_term50_1.gds zatrim/layout/lef.py
+	$(PYTHON) -m zatrim.layout.lef --gds $< --cell zt_term50_1 \
+	  --pin A=INPUT --pin AN=INPUT --pin VBIAS=INPUT:ANALOG $@
 
 build/lef/zt_bias_1.lef: build/gds/zt_bias_1.gds zatrim/layout/lef.py
 	$(PYTHON) -m zatrim.layout.lef --gds $< --cell zt_bias_1 \

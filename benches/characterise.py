@@ -22,7 +22,7 @@ MODELS    = ROOT / "build" / "verilog"
 GDS       = ROOT / "build" / "gds"
 CONFIG    = ROOT / "signoff" / "zatrim.toml"
 COMMAND   = "python3 benches/characterise.py"
-CELLS     = ("zt_buf_1", "zt_bias_1")
+CELLS     = ("zt_buf_1", "zt_bias_1", "zt_term50_1")
 TYPICAL   = "tt"
 
 
@@ -45,7 +45,7 @@ def run_corner(name, corner):
             raise characterise.CharacteriseError(f"no extracted netlist {path}")
     folder = RUNS / name
     output = spice.run(characterise.deck(corner, netlists, name), folder, name)
-    idle, capacitance, bias = characterise.parse_log(output)
+    idle, capacitance, bias, term = characterise.parse_log(output)
     results = {point: characterise.measure_run(
                    characterise.load_run(folder / f"{name}.{index}.txt", corner), corner)
                for index, point in enumerate(characterise.points())}
@@ -53,7 +53,9 @@ def run_corner(name, corner):
     buffer = characterise.buffer_cell(
         area("zt_buf_1"), grids, [value * 1e12 for value in capacitance], bias * 1e12,
         idle * corner["vdd"] * 1e9)
-    group = characterise.library(name, corner, [buffer, characterise.bias_cell(area("zt_bias_1"))])
+    cells = [buffer, characterise.bias_cell(area("zt_bias_1")),
+             characterise.term_cell(area("zt_term50_1"), [value * 1e12 for value in term])]
+    group = characterise.library(name, corner, cells)
     path = LIBS / f"zatrim_{name}.lib"
     path.write_text(characterise.liberty_text(group, COMMAND))
     return path

@@ -145,7 +145,7 @@ signoff/pending.
        and 5.2 V it kept 0.197 V.
      - serious
      - The selector's tails run from a level VSB made in the cell with about
-       0.7 V of degeneration (*zatrim Cell Specification*, section 7.2).
+       0.7 V of degeneration (*zatrim Cell Specification*, section 8.2).
      - ``benches/review_cases.py``, case 2. The selector is not drawn:
        pending zatrim:lvs:zt_sel21_1 and its other rows.
    * - 15
@@ -193,6 +193,6 @@ signoff/pending.
        a code step, while its drain discharges, which no DC row sees.
      - moderate
      - The cascode is an sg13_hv_nmos (*zatrim Cell Specification*, section
-       7.1).
+       8.1).
      - A code-step transient in the MOS row, which waits for zt_pdly_1:
        pending zatrim:spec:headroom_mos.

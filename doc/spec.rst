@@ -395,7 +395,52 @@ above its 0.70 mA floor at the same point and 0.017 mA below its 0.90 mA
 ceiling at tt, 27 °C and 5.46 V, so the reference cannot be moved up to
 lift VBIAS.
 
-6  Extraction
+6  Termination zt_term50_1
+==========================
+
+zt_term50_1 ends a current-mode line. It holds two 50 Ω rppd resistors
+from the input pair to VCC, on the row template, and its A and AN pins are
+drawn for 8 mA each (Metal2 widened to 4.32 µm beside the 1.44 µm pin
+shape, with 147 Via1 cuts from the resistor plate). The cell is 34 sites
+(16.32 µm) wide and 493.52 µm² in area.
+
+The ports are listed below.
+
+=======  =========  =================================================
+Port     Direction  Function
+=======  =========  =================================================
+A, AN    input      current-mode pair, each through 50 Ω to VCC
+VBIAS    input      the template's bias track, not used in the cell
+VCC      supply     top rail
+VEE      supply     bottom rail, rppd body
+=======  =========  =================================================
+
+Each leg is an rppd of w 10 µm and l 1.59 µm. At the kit's 260 Ω/sq with
+35 Ω·µm of contact resistance at each end it is 48.3 Ω, and the wiring of
+the drawn cell adds about 1.3 Ω at the ports.
+
+The benches term_dc and term_load stand in for the logic check. term_dc
+forces 2.4 mA into each leg of the extracted cell from VCC with the
+cornerRES section of the sign-off corner replaced in turn by res_bcs,
+res_typ and res_wcs, so each leg is measured at both resistor extremes at
+the temperatures of both corners. term_load drives the cell with a
+zt_buf_1 on its zt_bias_1 in both input states. The rows and the values of
+the sign-off run are listed below.
+
+================  ==============================================  ============  ===================
+Row               Figure                                          Limit         Sign-off run
+================  ==============================================  ============  ===================
+term_resistance   resistance of each leg, every cornerRES         44 Ω to 56 Ω  45.48 Ω to 54.11 Ω
+                  section, both corners
+term_mismatch     difference of the two legs over their mean      ≤ 1 %         0.024 %
+term_density      leg current per µm of rppd width, −40 °C and    ≤ 1.2 mA/µm   0.269 mA/µm
+                  125 °C, 4.94 V and 5.46 V, both corners
+================  ==============================================  ============  ===================
+
+The mismatch row holds the systematic difference of the drawn legs. Random
+mismatch of the rppd is not simulated.
+
+7  Extraction
 =============
 
 Every cell is characterised on the netlist that ``signoff extract`` writes
@@ -405,17 +450,17 @@ an emitter wire matter at 5 ps. Magic adds no resistance to the wires that
 reach an npn13G2 terminal, so the wiring at the collector, base and emitter
 of each device is modelled by its capacitance alone.
 
-7  Rules for Cells Not Drawn Yet
+8  Rules for Cells Not Drawn Yet
 ================================
 
-7.1  Programmable Delay zt_pdly_1
+8.1  Programmable Delay zt_pdly_1
 ---------------------------------
 
 Each weight source of the interpolator reaches its degeneration resistor
 through an sg13_hv_nmos cascode above an sg13_lv_nmos switch at VEE. An off
 switch carries only leakage, so the npn13G2 above it follows VBIAS and lifts
 the drain. Without a cascode the drain of an off thin-oxide switch rises past
-its 1.32 V rating (1.88 V in the run of section 7.3). The cascode gate sits
+its 1.32 V rating (1.88 V in the run of section 8.3). The cascode gate sits
 on VCAS, made by an rppd divider on VBIAS inside the cell, and VCAS does not
 depend on VDD, so the stack stays split when VDD is absent. The cascode is a
 thick-oxide device because a thin one conducts above 1.32 V for tens of
@@ -429,7 +474,7 @@ converter at 120 GS/s at every output frequency, from *Trim-Step Study*,
 section 5. That study recommends N = 6 with one zt_buf_1 stage as the tap
 spacing, or N = 5 with a tap spacing of at most 5.96 ps at both corners.
 
-7.2  Clocked Selector zt_sel21_1
+8.2  Clocked Selector zt_sel21_1
 --------------------------------
 
 A tail on VBIAS has its emitter about 1.4 V above VEE, which leaves the
@@ -441,7 +486,7 @@ resistor, supplies the base currents and drives VSB. The selector draws no
 current from VBIAS. Its headroom is run on its schematic before its layout
 is drawn.
 
-7.3  Runs Behind These Rules
+8.3  Runs Behind These Rules
 ----------------------------
 
 The shortest runs that show each rule is needed are made by
@@ -463,7 +508,7 @@ collector 0.1 V above its      4.94 V            1482.5 mV, fails only
 emitter                                          the 0.3 V floor
 =============================  ================  =========================
 
-8  Specification Rows
+9  Specification Rows
 =====================
 
 The project's own rows in the sign-off configuration hold the limits
@@ -494,8 +539,11 @@ bias_load_shift      VBIAS change from no load to ten tail        ≤ 15 mV
 bias_rail_sign       cases with current pushed into the bias      0
                      cell
 bias_fanout          cells fed by one bias cell                   ≥ 10
-term_resistance      resistance of each termination arm           44 Ω to
+term_resistance      resistance of each termination leg           44 Ω to
                                                                   56 Ω
+term_mismatch        difference of the two legs over their mean   ≤ 1 %
+term_density         leg current per µm of rppd width             ≤ 1.2
+                                                                  mA/µm
 pdly_monotonic       codes whose delay does not exceed the        0
                      code below
 pdly_largest_step    300 fs, the step limit of the trim-step      ≥ 0 fs

@@ -120,13 +120,16 @@ def test_garbled_waveform_fails(tmp_path, text, message):
 
 LOG = """characterise idle 0.0097
 characterise capacitance 4.1e-05 3.9e-05
-characterise bias 0.0001
+characterise term 2.0e-05 2.1e-05
+characterise bias 0.0001 0.00002
 characterise done 50
 """
 
 
 def test_log_figures():
-    idle, capacitance, bias = characterise.parse_log(LOG)
+    idle, capacitance, bias, term = characterise.parse_log(LOG)
+    assert term[1] == pytest.approx(2.1e-05 / (2 * np.pi * 1e9))
+    assert term[2] == pytest.approx(2e-05 / (2 * np.pi * 1e9))
     assert idle == pytest.approx(0.0097)
     assert capacitance[0] == pytest.approx(4.1e-05 / (2 * np.pi * 1e9))
     assert bias == pytest.approx(1e-4 / (2 * np.pi * 1e9))
@@ -168,7 +171,7 @@ def test_tables_place_edges_by_sense():
 # ----------------------------------------------------------------------------
 
 def test_deck_ramps_and_loads():
-    text = characterise.deck(CORNER, ["buf.spice", "bias.spice"], "tt")
+    text = characterise.deck(CORNER, ["buf.spice", "bias.spice", "term.spice"], "tt")
     assert "xbias vbias vcc 0 zt_bias_1" in text
     assert "xload y yn load_y load_yn vbias vcc 0 zt_buf_1" in text
     assert ".option gmin=1e-12" in text
@@ -189,20 +192,22 @@ def library_text(tmp_path):
                for point in characterise.points()}
     cell = characterise.buffer_cell(1727.3, characterise.tables(results), [0.0066, 0.0062],
                                     0.017, 5.04e7)
-    group = characterise.library("tt", CORNER, [cell, characterise.bias_cell(740.28)])
+    term = characterise.term_cell(979.3, [0.004, 0.004, 0.003])
+    group = characterise.library("tt", CORNER, [cell, characterise.bias_cell(740.28), term])
     path = tmp_path / "zatrim_tt.lib"
     path.write_text(characterise.liberty_text(group, "a test"))
     return path
 
 
-PORTS = {"zt_buf_1": "A AN Y YN VBIAS VCC VEE".split(), "zt_bias_1": ["VBIAS", "VCC", "VEE"]}
+PORTS = {"zt_buf_1": "A AN Y YN VBIAS VCC VEE".split(), "zt_bias_1": ["VBIAS", "VCC", "VEE"],
+         "zt_term50_1": "A AN VBIAS VCC VEE".split()}
 
 
 def test_liberty_reads_back(tmp_path):
     from liberty.parser import parse_liberty
     library = parse_liberty(library_text(tmp_path).read_text())
     cells = {str(cell.args[0]): cell for cell in library.get_groups("cell")}
-    assert set(cells) == {"zt_buf_1", "zt_bias_1"}
+    assert set(cells) == {"zt_buf_1", "zt_bias_1", "zt_term50_1"}
     pins = {str(pin.args[0]): pin for pin in cells["zt_buf_1"].get_groups("pin")}
     assert float(pins["A"]["capacitance"]) == pytest.approx(0.0066)
     timing = pins["YN"].get_groups("timing")[0]
@@ -217,7 +222,7 @@ def test_verilog_from_liberty(tmp_path):
     assert "assign YN = ~A;" in text
     assert "(A => Y) = (5.000, 5.000);" in text
     assert "(A => YN) = (6.000, 6.000);" in text
-    assert len(written) == 2
+    assert len(written) == 3
     assert "specify" not in (tmp_path / "v" / "zt_bias_1.v").read_text()
 
 

@@ -97,6 +97,11 @@ van     an      0      dc {vdd - SWING:g} ac -1 pwl({start_an})
 cload_y   y     0      1f
 cload_yn  yn    0      1f
 
+vtsense vbias   vbiasterm dc 0 ac 0
+xterm   ta tan vbiasterm vcc 0 zt_term50_1
+vta     ta      0      dc {vdd:g} ac 1
+vtan    tan     0      dc {vdd - SWING:g} ac -1
+
 .option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={vdd * 1e-9:g}
 .option gmin=1e-12
 
@@ -110,13 +115,20 @@ ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}
 let ya = imag(-i(va))
 let yan = imag(i(van))
 echo "characterise capacitance $&ya $&yan"
+let yta = imag(-i(vta))
+let ytan = imag(i(vtan))
+echo "characterise term $&yta $&ytan"
 destroy all
 alter @va[acmag] = 0
 alter @van[acmag] = 0
+alter @vta[acmag] = 0
+alter @vtan[acmag] = 0
 alter @vbsense[acmag] = 1
+alter @vtsense[acmag] = 1
 ac lin 1 {CAP_FREQ:g} {CAP_FREQ:g}
 let yb = imag(-i(vbsense))
-echo "characterise bias $&yb"
+let ytb = imag(-i(vtsense))
+echo "characterise bias $&yb $&ytb"
 destroy all
 {chr(10).join(control)}
 echo "characterise done {len(points())}"
@@ -198,7 +210,7 @@ def parse_log(text):
     """Idle supply current and the input capacitances from the run log."""
     rows = spice.tagged(text, "characterise", CharacteriseError)
     found = {fields[0]: (number, fields[1:]) for number, fields in rows if fields}
-    for key, count in (("idle", 1), ("capacitance", 2), ("bias", 1), ("done", 1)):
+    for key, count in (("idle", 1), ("capacitance", 2), ("term", 2), ("bias", 2), ("done", 1)):
         if key not in found or len(found[key][1]) != count:
             raise CharacteriseError(f"no complete 'characterise {key}' row in the log")
     if found["done"][1] != [str(len(points()))]:
@@ -210,8 +222,11 @@ def parse_log(text):
     capacitance = [spice.number(field, where, CharacteriseError) / omega
                    for field in found["capacitance"][1]]
     where = f"line {found['bias'][0]}"
-    bias = spice.number(found["bias"][1][0], where, CharacteriseError) / omega
-    return idle, capacitance, bias
+    bias, term_bias = (spice.number(field, where, CharacteriseError) / omega
+                       for field in found["bias"][1])
+    where = f"line {found['term'][0]}"
+    term = [spice.number(field, where, CharacteriseError) / omega for field in found["term"][1]]
+    return idle, capacitance, bias, term + [term_bias]
 
 
 # ----------------------------------------------------------------------------
@@ -323,6 +338,13 @@ def buffer_cell(area, grids, capacitance, bias_capacitance, leakage):
     return _group("cell", "zt_buf_1",
                   [("area", round(area, 4)), ("cell_leakage_power", round(leakage, 1))],
                   _supplies() + inputs + outputs)
+
+
+def term_cell(area, capacitance):
+    """Liberty group of zt_term50_1; CAPACITANCE holds A, AN and VBIAS."""
+    pins = [_group("pin", pin, [("direction", "input"), ("capacitance", round(value, 6))])
+            for pin, value in zip(("A", "AN", "VBIAS"), capacitance)]
+    return _group("cell", "zt_term50_1", [("area", round(area, 4))], _supplies() + pins)
 
 
 def bias_cell(area):
