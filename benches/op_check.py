@@ -66,8 +66,7 @@ def schematic_deck(corner, deck):
     includes = "\n".join(f".include {headroom.NETLISTS / f'{cell}.spice'}"
                          for cell in headroom.CELLS)
     return f"""* op_check  schematic headroom
-{spice.model_lines(corner)}
-.param vdd={corner['vdd']:g}
+{spice.header(corner)}
 {includes}
 
 {deck}"""

@@ -23,10 +23,8 @@ TAIL_L = "5.35e-6"
 
 
 def header(corner, title):
-    hv = spice.MOS[corner["process"]]
     return f"""* review_cases  {title}
 {spice.model_lines(corner)}
-.lib cornerMOShv.lib {hv}
 .include {BIAS}
 .option gmin={headroom.GMIN:g}
 

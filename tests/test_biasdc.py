@@ -156,7 +156,7 @@ def test_replica_and_shift_by_hand(tmp_path):
     corner = spice.corners()["tt"]
     includes = "\n".join(f".include {headroom.NETLISTS / f'{cell}.spice'}"
                          for cell in headroom.CELLS)
-    deck = (f"* hand check\n{spice.model_lines(corner)}\n.param vdd={corner['vdd']:g}\n"
+    deck = (f"* hand check\n{spice.header(corner)}\n"
             f"{includes}\n{(ROOT / 'benches' / 'bias_dc.sp').read_text()}")
     figures = biasdc.figures(spice.run(deck, tmp_path, "run"), 1)
 

@@ -261,7 +261,7 @@ def test_single_pole_relation():
 
 def test_single_pole_bench(tmp_path):
     corner = spice.corners()["tt"]
-    deck = (f"* single pole\n{spice.model_lines(corner)}\n.param vdd={corner['vdd']:g}\n"
+    deck = (f"* single pole\n{spice.header(corner)}\n"
             f".include {CASES / 'single_pole.spice'}\n{BENCH.read_text()}")
     result = bufrate.report(spice.run(deck, tmp_path, "run"))
 

@@ -237,7 +237,7 @@ def test_against_ngspice_measures(tmp_path):
     bench = BENCH.read_text()
     assert bench.count("\nlinearize\n") == 1
     bench = bench.replace("\nlinearize\n", MEASURES + "linearize\n")
-    deck = (f"* second measure\n{spice.model_lines(corner)}\n.param vdd={corner['vdd']:g}\n"
+    deck = (f"* second measure\n{spice.header(corner)}\n"
             f"{includes}\n{bench}")
     text = spice.run(deck, tmp_path, "run")
     figures = buftran.report(text)

@@ -551,7 +551,7 @@ def test_tail_vce_by_hand(netlists, tmp_path):
     corner = spice.corners()["tt"]
     includes = "\n".join(f".include {headroom.NETLISTS / f'{cell}.spice'}"
                          for cell in headroom.CELLS)
-    deck = (f"* hand check\n{spice.model_lines(corner)}\n.param vdd={corner['vdd']:g}\n"
+    deck = (f"* hand check\n{spice.header(corner)}\n"
             f"{includes}\n{headroom.bench_deck(netlists)}")
     output = spice.run(deck, tmp_path, "op")
     results = headroom.judge_output(output, netlists)

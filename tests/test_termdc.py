@@ -77,7 +77,7 @@ def test_leg_by_hand(tmp_path):
     netlist = ROOT / "build" / "xschem" / "zt_term50_1.spice"
     subprocess.run(["make", str(netlist.relative_to(ROOT))], cwd=ROOT, capture_output=True)
     corner = spice.corners()["tt"]
-    header = f"{spice.model_lines(corner)}\n.param vdd={corner['vdd']:g}"
+    header = spice.header(corner)
     output = spice.run(termdc.deck(header, netlist, "res_typ"), tmp_path, "term")
     legs = termdc.parse(output, "res_typ")
     length = float(re.search(r"rppd w=\S+ l=(\S+)", netlist.read_text()).group(1))

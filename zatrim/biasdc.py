@@ -32,16 +32,12 @@ def _number(text, where):
 
 def parse(text):
     """Level row, port currents and load sweep of one run."""
-    rows = spice.tagged(text, TAG, BiasDcError)
-    if not rows:
-        raise BiasDcError(f"no {TAG} rows in ngspice output")
-    if rows[-1][1] != ["end"]:
-        raise BiasDcError(f"line {rows[-1][0]}: no '{TAG} end', output truncated")
+    rows = spice.closed_rows(text, TAG, BiasDcError)
 
     level = None
     ports = {}
     loads = []
-    for number, fields in rows[:-1]:
+    for number, fields in rows:
         where = f"line {number}"
         kind = fields[0] if fields else ""
         if kind == "level" and len(fields) == 4:

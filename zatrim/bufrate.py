@@ -44,15 +44,11 @@ def _number(text, where):
 
 def parse(text):
     """Search settings, every transient run and the AC gain of one run."""
-    rows = spice.tagged(text, TAG, BufRateError)
-    if not rows:
-        raise BufRateError(f"no {TAG} rows in ngspice output")
-    if rows[-1][1] != ["end"]:
-        raise BufRateError(f"line {rows[-1][0]}: no '{TAG} end', output truncated")
+    rows = spice.closed_rows(text, TAG, BufRateError)
 
     search = None
     points = []
-    for number, fields in rows[:-1]:
+    for number, fields in rows:
         where = f"line {number}"
         kind = fields[0] if fields else ""
         if kind == "search" and len(fields) == 1 + len(SEARCH):

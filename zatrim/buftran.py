@@ -70,11 +70,7 @@ def printed_table(text, tag, columns, error=BufTranError):
 
 def parse(text):
     """Supply, period and the printed waveforms of one buf_tran run."""
-    rows = spice.tagged(text, TAG, BufTranError)
-    if not rows:
-        raise BufTranError(f"no {TAG} rows in ngspice output")
-    if rows[-1][1] != ["end"]:
-        raise BufTranError(f"line {rows[-1][0]}: no '{TAG} end', output truncated")
+    rows = spice.closed_rows(text, TAG, BufTranError)
     setup = [(number, fields) for number, fields in rows if fields[:1] == ["setup"]]
     if len(setup) != 1 or len(setup[0][1]) != 3:
         raise BufTranError(f"expected one '{TAG} setup <vdd> <period>' line")

@@ -53,15 +53,6 @@ def ramp(corner, point):
     return pwl(first, last), pwl(last, first)
 
 
-def header(corner):
-    mos = spice.MOS[corner["process"]]
-    return "\n".join([
-        spice.model_lines(corner),
-        f".lib cornerMOShv.lib {mos}",
-        f".param vdd={corner['vdd']:g}",
-    ])
-
-
 def deck(corner, netlists, name):
     """One ngspice run over every table point of one corner, and the input AC."""
     vdd = corner["vdd"]
@@ -84,7 +75,7 @@ def deck(corner, netlists, name):
     fixture_lines = fixture.buffer_fixture(
         {"Y": "y", "YN": "yn", "VBIAS": "vbias", "VCC": "vcc", "VEE": "0"})
     return f"""* characterise  zt_buf_1 at {name}
-{header(corner)}
+{spice.header(corner)}
 {includes}
 
 vsupply vcc     0      dc {vdd:g}

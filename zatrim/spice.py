@@ -56,11 +56,17 @@ def model_lines(corner):
             f".lib cornerRES.lib {RES[corner['res']]}",
             f".lib cornerCAP.lib {CAP[corner['cap']]}",
             f".lib cornerMOSlv.lib {MOS[corner['process']]}",
+            f".lib cornerMOShv.lib {MOS[corner['process']]}",
         ]
     except KeyError as error:
         raise SpiceError(f"unknown corner setting {error}") from None
     lines.append(f".temp {corner['temp']:g}")
     return "\n".join(lines)
+
+
+def header(corner):
+    """Model lines and the vdd parameter, as a sign-off header gives them."""
+    return f"{model_lines(corner)}\n.param vdd={corner['vdd']:g}"
 
 
 def kit_root():
@@ -136,6 +142,16 @@ def tagged(text, tag, error=SpiceError):
         if fields and fields[0] == tag:
             rows.append((count, fields[1:]))
     return rows
+
+
+def closed_rows(text, tag, error=SpiceError):
+    """Rows tagged TAG before the closing '<tag> end' row, which must come last."""
+    rows = tagged(text, tag, error)
+    if not rows:
+        raise error(f"no {tag} rows in ngspice output")
+    if rows[-1][1] != ["end"]:
+        raise error(f"line {rows[-1][0]}: no '{tag} end', output truncated")
+    return rows[:-1]
 
 
 def named_row(text, tag, names, error=SpiceError):

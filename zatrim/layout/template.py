@@ -189,6 +189,10 @@ class CellLayout:
                 self.rect(via, Box(x, y, x + size, y + size))
         return columns * rows
 
+    def stub(self, layer, x1, y1, x2, y2):
+        """A rectangle between two corners given in any order."""
+        return self.rect(layer, Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
     def via12(self, box):
         self.rect("Metal1", box)
         self.rect("Metal2", box)
@@ -243,6 +247,13 @@ class CellLayout:
         device = Device(name, instance, terminals)
         self.devices[name] = device
         return device
+
+    def rppd(self, name, w, l, x, y, turn=False):
+        """An rppd of W by L um with no bends."""
+        return self.place(name, "rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y, turn=turn)
+
+    def npn(self, name, nx, x, y):
+        return self.place(name, "npn13G2", {"Nx": nx}, x, y)
 
     # ------------------------------------------------------------------------
     # Template parts

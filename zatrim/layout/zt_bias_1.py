@@ -40,25 +40,13 @@ RAIL_TOP = HEIGHT - RAIL_WIDTH / 2
 RAIL_BOTTOM = RAIL_WIDTH / 2
 
 
-def resistor(cell, name, w, l, x, y):
-    return cell.place(name, "rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y)
-
-
 def hanging(cell, name, w, l, x):
-    return resistor(cell, name, w, l, x, round(HEAD_TOP - HEAD - l, 4))
-
-
-def npn(cell, name, x, y):
-    return cell.place(name, "npn13G2", {"Nx": 1}, x, y)
-
-
-def stub(cell, layer, x1, y1, x2, y2):
-    return cell.rect(layer, Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    return cell.rppd(name, w, l, x, round(HEAD_TOP - HEAD - l, 4))
 
 
 def collector_pad(cell, device):
     collector = device["C"]
-    return stub(cell, "Metal1", collector.left, collector.bottom,
+    return cell.stub("Metal1", collector.left, collector.bottom,
                 collector.right, collector.bottom + PAD_HEIGHT)
 
 
@@ -69,16 +57,16 @@ def draw(output):
     # Devices
     # ------------------------------------------------------------------------
 
-    qf = npn(cell, "QF", COLUMN, ROW_F)
-    qd = npn(cell, "QD", COLUMN, ROW_D)
-    qr = npn(cell, "QR", COLUMN, ROW_R)
+    qf = cell.npn("QF", 1, COLUMN, ROW_F)
+    qd = cell.npn("QD", 1, COLUMN, ROW_D)
+    qr = cell.npn("QR", 1, COLUMN, ROW_R)
 
-    rr1, rr2, rr3 = (resistor(cell, name, 2.5, 5.35, x, RESISTOR_FOOT)
+    rr1, rr2, rr3 = (cell.rppd(name, 2.5, 5.35, x, RESISTOR_FOOT)
                      for name, x in zip(("RR1", "RR2", "RR3"), REPLICA))
 
     rref = hanging(cell, "RREF", 1.5, 13.95, RREF_X)
     rc = hanging(cell, "RC", 1.5, 13.5, RC_X)
-    rpd = resistor(cell, "RPD", 1.5, 16.5, RPD_X, RESISTOR_FOOT)
+    rpd = cell.rppd("RPD", 1.5, 16.5, RPD_X, RESISTOR_FOOT)
 
     # ------------------------------------------------------------------------
     # Template
@@ -95,7 +83,7 @@ def draw(output):
 
     for device in (rref, rc):
         head = device["M"]
-        stub(cell, "Metal1", head.left, head.bottom, head.right, RAIL_TOP + 0.2)
+        cell.stub("Metal1", head.left, head.bottom, head.right, RAIL_TOP + 0.2)
 
     # ------------------------------------------------------------------------
     # A: RREF to the QD diode and the QF base
@@ -104,9 +92,9 @@ def draw(output):
     # one bar right of the emitters joins both bases and the QD collector
     lane = (COLUMN + 0.55, COLUMN + 1.55)
     collector_pad(cell, qd)
-    stub(cell, "Metal1", lane[0], qd["B"].bottom, lane[1], qf["B"].top)
+    cell.stub("Metal1", lane[0], qd["B"].bottom, lane[1], qf["B"].top)
     foot = rref["P"]
-    stub(cell, "Metal1", lane[0], qd["B"].bottom, foot.right, foot.top)
+    cell.stub("Metal1", lane[0], qd["B"].bottom, foot.right, foot.top)
 
     # ------------------------------------------------------------------------
     # REF: QD emitter to the QR diode
@@ -115,12 +103,12 @@ def draw(output):
     emitter, collector = qd["E"], qr["C"]
     pad = collector_pad(cell, qr)
     cell.via12(Box(emitter.left, pad.bottom, emitter.right, pad.top))
-    stub(cell, "Metal2", emitter.left, pad.bottom, emitter.right, emitter.bottom)
+    cell.stub("Metal2", emitter.left, pad.bottom, emitter.right, emitter.bottom)
 
     base = qr["B"]
-    stub(cell, "Metal1", COLUMN - 2.30, base.bottom, COLUMN - 1.50, collector.top)
-    stub(cell, "Metal1", COLUMN - 2.30, base.bottom, base.left, base.top)
-    stub(cell, "Metal1", COLUMN - 2.30, collector.bottom, collector.left, collector.top)
+    cell.stub("Metal1", COLUMN - 2.30, base.bottom, COLUMN - 1.50, collector.top)
+    cell.stub("Metal1", COLUMN - 2.30, base.bottom, base.left, base.top)
+    cell.stub("Metal1", COLUMN - 2.30, collector.bottom, collector.left, collector.top)
 
     # ------------------------------------------------------------------------
     # ER, R1, R2: QR emitter down the replica chain
@@ -129,16 +117,16 @@ def draw(output):
     emitter, head = qr["E"], rr1["M"]
     ledge = head.bottom + 1.00
     cell.via12(Box(head.left, head.bottom, head.right, ledge))
-    stub(cell, "Metal2", emitter.right, emitter.bottom, head.right, emitter.top)
-    stub(cell, "Metal2", head.left, emitter.bottom, head.right, ledge)
+    cell.stub("Metal2", emitter.right, emitter.bottom, head.right, emitter.top)
+    cell.stub("Metal2", head.left, emitter.bottom, head.right, ledge)
 
     # R1 joins the feet on Metal2, because Metal1 there would meet the rail
     left, right = rr1["P"], rr2["P"]
-    stub(cell, "Metal2", left.left, left.bottom, right.right, left.bottom + 1.00)
+    cell.stub("Metal2", left.left, left.bottom, right.right, left.bottom + 1.00)
     for foot in (left, right):
         cell.cuts("Via1", foot)
 
-    stub(cell, "Metal1", rr2["M"].left, rr2["M"].bottom, rr3["M"].right, ledge)
+    cell.stub("Metal1", rr2["M"].left, rr2["M"].bottom, rr3["M"].right, ledge)
 
     # ------------------------------------------------------------------------
     # VEE: resistor feet
@@ -146,7 +134,7 @@ def draw(output):
 
     for device in (rr3, rpd):
         foot = device["P"]
-        stub(cell, "Metal1", foot.left, RAIL_BOTTOM - 0.2, foot.right, foot.top)
+        cell.stub("Metal1", foot.left, RAIL_BOTTOM - 0.2, foot.right, foot.top)
 
     # ------------------------------------------------------------------------
     # CF: RC to the QF collector
@@ -156,8 +144,8 @@ def draw(output):
     cell.via12(Box(low.left, low.top - 1.34, low.right, low.top))
     pad = collector_pad(cell, qf)
     cell.via12(pad)
-    stub(cell, "Metal2", low.left, low.top - 1.34, low.right, pad.top)
-    stub(cell, "Metal2", pad.left, pad.bottom, low.right, pad.top)
+    cell.stub("Metal2", low.left, low.top - 1.34, low.right, pad.top)
+    cell.stub("Metal2", pad.left, pad.bottom, low.right, pad.top)
 
     # ------------------------------------------------------------------------
     # VBIAS: QF emitter and RPD to the track

@@ -41,18 +41,6 @@ def pin_span(centre):
     return centre - PIN_WIDTH / 2, centre + PIN_WIDTH / 2
 
 
-def resistor(cell, name, w, l, x, y, turn=False):
-    return cell.place(name, "rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y, turn=turn)
-
-
-def npn(cell, name, nx, x, y):
-    return cell.place(name, "npn13G2", {"Nx": nx}, x, y)
-
-
-def stub(cell, layer, x1, y1, x2, y2):
-    return cell.rect(layer, Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
 def draw(output):
     cell = CellLayout("zt_buf_1", SITES)
     width = cell.width
@@ -61,31 +49,31 @@ def draw(output):
     # Devices
     # ------------------------------------------------------------------------
 
-    ra = resistor(cell, "RA", 3.0, 1.175, 2.30, 26.70)
-    ran = resistor(cell, "RAN", 3.0, 1.175, 6.30, 26.70)
+    ra = cell.rppd("RA", 3.0, 1.175, 2.30, 26.70)
+    ran = cell.rppd("RAN", 3.0, 1.175, 6.30, 26.70)
 
-    q1a = npn(cell, "Q1A", 1, COLUMN_1, ROW_A)
-    q1b = npn(cell, "Q1B", 1, COLUMN_1, ROW_B)
-    r1a = resistor(cell, "R1A", 1.2, 15.6, 16.90, RESISTOR_FOOT)
-    r1b = resistor(cell, "R1B", 1.2, 15.6, 19.10, RESISTOR_FOOT)
+    q1a = cell.npn("Q1A", 1, COLUMN_1, ROW_A)
+    q1b = cell.npn("Q1B", 1, COLUMN_1, ROW_B)
+    r1a = cell.rppd("R1A", 1.2, 15.6, 16.90, RESISTOR_FOOT)
+    r1b = cell.rppd("R1B", 1.2, 15.6, 19.10, RESISTOR_FOOT)
 
-    qd = npn(cell, "QD", 2, COLUMN_2, ROW_A)
-    q2a = npn(cell, "Q2A", 1, COLUMN_2, ROW_B)
-    q2b = npn(cell, "Q2B", 1, COLUMN_2, ROW_C)
-    r2a = resistor(cell, "R2A", 2.5, 12.36, 30.00, RESISTOR_FOOT)
-    r2b = resistor(cell, "R2B", 2.5, 12.36, 33.50, RESISTOR_FOOT)
+    qd = cell.npn("QD", 2, COLUMN_2, ROW_A)
+    q2a = cell.npn("Q2A", 1, COLUMN_2, ROW_B)
+    q2b = cell.npn("Q2B", 1, COLUMN_2, ROW_C)
+    r2a = cell.rppd("R2A", 2.5, 12.36, 30.00, RESISTOR_FOOT)
+    r2b = cell.rppd("R2B", 2.5, 12.36, 33.50, RESISTOR_FOOT)
 
-    q3a = npn(cell, "Q3A", 1, COLUMN_3, ROW_A)
-    q3b = npn(cell, "Q3B", 1, COLUMN_3, ROW_B)
-    qt = npn(cell, "QT", 3, COLUMN_3, ROW_C)
-    rt = resistor(cell, "RT", 2.5, 5.35, 47.60, RESISTOR_FOOT)
+    q3a = cell.npn("Q3A", 1, COLUMN_3, ROW_A)
+    q3b = cell.npn("Q3B", 1, COLUMN_3, ROW_B)
+    qt = cell.npn("QT", 3, COLUMN_3, ROW_C)
+    rt = cell.rppd("RT", 2.5, 5.35, 47.60, RESISTOR_FOOT)
 
-    q4a = npn(cell, "Q4A", 1, COLUMN_4, ROW_A)
-    q4b = npn(cell, "Q4B", 1, COLUMN_4, ROW_B)
+    q4a = cell.npn("Q4A", 1, COLUMN_4, ROW_A)
+    q4b = cell.npn("Q4B", 1, COLUMN_4, ROW_B)
 
     # the divider lies turned above the top row
-    rb2 = resistor(cell, "RB2", 0.5, 1.81, 46.61, 26.55, turn=True)
-    rb1 = resistor(cell, "RB1", 0.5, 6.89, 54.69, 26.55, turn=True)
+    rb2 = cell.rppd("RB2", 0.5, 1.81, 46.61, 26.55, turn=True)
+    rb1 = cell.rppd("RB1", 0.5, 6.89, 54.69, 26.55, turn=True)
 
     # ------------------------------------------------------------------------
     # Template
@@ -103,7 +91,7 @@ def draw(output):
 
     for device in (r1a, r1b, r2a, r2b, rt):
         foot = device["P"]
-        stub(cell, "Metal1", foot.left, RAIL_BOTTOM - 0.2, foot.right, foot.top)
+        cell.stub("Metal1", foot.left, RAIL_BOTTOM - 0.2, foot.right, foot.top)
 
     # ------------------------------------------------------------------------
     # VCC: collectors, diode and resistor heads
@@ -111,25 +99,25 @@ def draw(output):
 
     for device in (ra, ran, rb1):
         top = device["M"]
-        stub(cell, "Metal1", top.left, top.bottom, top.right, RAIL_TOP + 0.2)
+        cell.stub("Metal1", top.left, top.bottom, top.right, RAIL_TOP + 0.2)
 
     collector = q1a["C"]
-    stub(cell, "Metal1", collector.left, collector.bottom, collector.right, RAIL_TOP + 0.2)
+    cell.stub("Metal1", collector.left, collector.bottom, collector.right, RAIL_TOP + 0.2)
 
     # QD is diode connected: a bar inside its ring joins base and collector
     base, collector = qd["B"], qd["C"]
-    stub(cell, "Metal1", COLUMN_2 - 2.30, base.bottom, COLUMN_2 - 1.50, collector.top)
-    stub(cell, "Metal1", COLUMN_2 - 2.30, base.bottom, base.left, base.top)
-    stub(cell, "Metal1", COLUMN_2 - 2.70, collector.bottom, collector.right, RAIL_TOP + 0.2)
+    cell.stub("Metal1", COLUMN_2 - 2.30, base.bottom, COLUMN_2 - 1.50, collector.top)
+    cell.stub("Metal1", COLUMN_2 - 2.30, base.bottom, base.left, base.top)
+    cell.stub("Metal1", COLUMN_2 - 2.70, collector.bottom, collector.right, RAIL_TOP + 0.2)
 
     # Q1B reaches VCC on a Metal2 riser past Q1A
     collector = q1b["C"]
-    stub(cell, "Metal1", riser[0], collector.bottom, collector.right, collector.bottom + 1.24)
+    cell.stub("Metal1", riser[0], collector.bottom, collector.right, collector.bottom + 1.24)
     cell.via12(Box(riser[0], collector.bottom, riser[1], collector.bottom + 1.24))
     # the riser stops short of the rail, so it cannot meet a neighbour's via island
-    stub(cell, "Metal2", riser[0], collector.bottom, riser[1], RAIL_TOP - 0.24)
+    cell.stub("Metal2", riser[0], collector.bottom, riser[1], RAIL_TOP - 0.24)
     cell.via12(Box(riser[0], RAIL_TOP - 1.04, riser[1], RAIL_TOP - 0.24))
-    stub(cell, "Metal1", riser[0], RAIL_TOP - 1.04, riser[1], RAIL_TOP + 0.2)
+    cell.stub("Metal1", riser[0], RAIL_TOP - 1.04, riser[1], RAIL_TOP + 0.2)
 
     # ------------------------------------------------------------------------
     # Inputs A and AN
@@ -139,10 +127,10 @@ def draw(output):
         left, right = pin_span(centre)
         cell.pin(name, "Metal2", Box(left, PIN_BOTTOM, right, PIN_TOP))
         head = load["P"]
-        stub(cell, "Metal2", left, PIN_TOP, right, head.top)
+        cell.stub("Metal2", left, PIN_TOP, right, head.top)
         cell.via12(Box(left, PIN_TOP, right, head.top))
         base = follower["B"]
-        stub(cell, "Metal1", left, base.bottom, base.left + 0.2, base.top)
+        cell.stub("Metal1", left, base.bottom, base.left + 0.2, base.top)
         cell.via12(Box(left, base.bottom - 0.30, right, base.top))
 
     # ------------------------------------------------------------------------
@@ -151,12 +139,12 @@ def draw(output):
 
     spine = (16.92, 18.08)
     emitter = q1a["E"]
-    stub(cell, "Metal2", emitter.right, emitter.bottom, spine[1], emitter.bottom + 1.19)
-    stub(cell, "Metal2", spine[0], 12.04, spine[1], emitter.bottom + 1.19)
+    cell.stub("Metal2", emitter.right, emitter.bottom, spine[1], emitter.bottom + 1.19)
+    cell.stub("Metal2", spine[0], 12.04, spine[1], emitter.bottom + 1.19)
     head = r1a["M"]
     cell.via12(Box(spine[0], head.bottom, spine[1], head.top + 0.40))
     base = q2a["B"]
-    stub(cell, "Metal1", spine[0], base.bottom, base.left + 0.2, base.top)
+    cell.stub("Metal1", spine[0], base.bottom, base.left + 0.2, base.top)
     cell.via12(Box(spine[0], base.bottom - 0.30, spine[1], base.top))
 
     spine = (19.12, 20.28)
@@ -166,10 +154,10 @@ def draw(output):
     cell.via23(Box(emitter.left, emitter.bottom, emitter.right, emitter.bottom + 1.19))
     cell.via23(Box(spine[0], hop.bottom, spine[1], hop.top))
     base = q2b["B"]
-    stub(cell, "Metal2", spine[0], base.bottom - 0.30, spine[1], r1b["M"].top + 0.40)
+    cell.stub("Metal2", spine[0], base.bottom - 0.30, spine[1], r1b["M"].top + 0.40)
     head = r1b["M"]
     cell.via12(Box(spine[0], head.bottom, spine[1], head.top + 0.40))
-    stub(cell, "Metal1", spine[0], base.bottom, base.left + 0.2, base.top)
+    cell.stub("Metal1", spine[0], base.bottom, base.left + 0.2, base.top)
     cell.via12(Box(spine[0], base.bottom - 0.30, spine[1], base.top))
 
     # ------------------------------------------------------------------------
@@ -179,16 +167,16 @@ def draw(output):
     spine = (27.85, 29.05)
     bus_bottom, bus_top = 26.45, 27.15
     emitter = qd["E"]
-    stub(cell, "Metal2", emitter.right, emitter.bottom, spine[1], emitter.top)
+    cell.stub("Metal2", emitter.right, emitter.bottom, spine[1], emitter.top)
 
     collector = q2a["C"]
-    stub(cell, "Metal2", collector.left, collector.bottom, collector.right, emitter.bottom)
+    cell.stub("Metal2", collector.left, collector.bottom, collector.right, emitter.bottom)
     cell.via12(Box(collector.left, collector.bottom, collector.right, collector.bottom + 1.90))
 
     collector = q2b["C"]
-    stub(cell, "Metal1", collector.left, collector.bottom, spine[1], collector.bottom + 2.40)
+    cell.stub("Metal1", collector.left, collector.bottom, spine[1], collector.bottom + 2.40)
     cell.via12(Box(spine[0], collector.bottom, spine[1], collector.bottom + 2.40))
-    stub(cell, "Metal2", spine[0], collector.bottom, spine[1], bus_top)
+    cell.stub("Metal2", spine[0], collector.bottom, spine[1], bus_top)
 
     # ------------------------------------------------------------------------
     # E2A and E2B: second follower emitters
@@ -202,10 +190,10 @@ def draw(output):
         cell.via23(Box(spine[0], hop.bottom, spine[1], hop.top))
         head = load["M"]
         base = switch["B"]
-        stub(cell, "Metal2", spine[0], min(hop.bottom, base.bottom - 0.30), spine[1],
+        cell.stub("Metal2", spine[0], min(hop.bottom, base.bottom - 0.30), spine[1],
              max(head.top + 0.40, base.top))
         cell.via12(Box(spine[0], head.bottom, spine[1], head.top + 0.40))
-        stub(cell, "Metal1", spine[0], base.bottom, base.left + 0.2, base.top)
+        cell.stub("Metal1", spine[0], base.bottom, base.left + 0.2, base.top)
         cell.via12(Box(spine[0], base.bottom - 0.30, spine[1], base.top))
 
     # ------------------------------------------------------------------------
@@ -228,8 +216,8 @@ def draw(output):
     for switch, cascode in ((q3a, q4a), (q3b, q4b)):
         collector, emitter = switch["C"], cascode["E"]
         cell.via12(Box(collector.left, collector.bottom, collector.right, collector.bottom + 1.29))
-        stub(cell, "Metal2", collector.left, collector.bottom + 0.02, emitter.right, collector.bottom + 1.29)
-        stub(cell, "Metal2", emitter.left, emitter.top - 0.10, emitter.right, collector.bottom + 0.10)
+        cell.stub("Metal2", collector.left, collector.bottom + 0.02, emitter.right, collector.bottom + 1.29)
+        cell.stub("Metal2", emitter.left, emitter.top - 0.10, emitter.right, collector.bottom + 0.10)
 
     # ------------------------------------------------------------------------
     # ET: tail emitter to its degeneration
@@ -237,8 +225,8 @@ def draw(output):
 
     emitter = qt["E"]
     head = rt["M"]
-    stub(cell, "Metal2", emitter.right - 0.10, emitter.bottom, head.right, emitter.top)
-    stub(cell, "Metal2", head.left, emitter.bottom, head.right, head.top + 0.60)
+    cell.stub("Metal2", emitter.right - 0.10, emitter.bottom, head.right, emitter.top)
+    cell.stub("Metal2", head.left, emitter.bottom, head.right, head.top + 0.60)
     cell.via12(Box(head.left, head.bottom, head.right, head.top + 0.60))
 
     # ------------------------------------------------------------------------
@@ -257,7 +245,7 @@ def draw(output):
     for cascode, centre, name, height in ((q4a, PIN_YN, "YN", 2.39), (q4b, PIN_Y, "Y", 2.39)):
         left, right = pin_span(centre)
         collector = cascode["C"]
-        stub(cell, "Metal1", collector.left, collector.bottom, right, collector.bottom + height)
+        cell.stub("Metal1", collector.left, collector.bottom, right, collector.bottom + height)
         cell.via12(Box(left, collector.bottom, right, collector.bottom + height))
         cell.pin(name, "Metal2", Box(left, PIN_BOTTOM, right, PIN_TOP))
 
@@ -267,14 +255,14 @@ def draw(output):
 
     spine = (48.40, 48.80)
     low, high = rb2["M"], rb1["P"]
-    stub(cell, "Metal1", low.left, low.bottom, high.right, low.top)
-    stub(cell, "Metal1", low.left, 25.40, low.left + 0.80, low.top)
-    stub(cell, "Metal1", low.left, 25.40, spine[1], 25.70)
+    cell.stub("Metal1", low.left, low.bottom, high.right, low.top)
+    cell.stub("Metal1", low.left, 25.40, low.left + 0.80, low.top)
+    cell.stub("Metal1", low.left, 25.40, spine[1], 25.70)
     cell.via12(Box(spine[0], 25.30, spine[1], 25.74))
-    stub(cell, "Metal2", spine[0], q4b["B"].bottom - 0.10, spine[1], 25.74)
+    cell.stub("Metal2", spine[0], q4b["B"].bottom - 0.10, spine[1], 25.74)
     for cascode in (q4a, q4b):
         base = cascode["B"]
-        stub(cell, "Metal1", base.right - 0.2, base.bottom, spine[1], base.top)
+        cell.stub("Metal1", base.right - 0.2, base.bottom, spine[1], base.top)
         cell.via12(Box(spine[0], base.bottom - 0.10, spine[1], base.top + 0.10))
 
     # C2 reaches the divider on a Metal3 bus above the top row

@@ -46,7 +46,7 @@ def mirrored(box):
 
 
 def resistor(cell, name, x):
-    return cell.place(name, "rppd", {"w": "10u", "l": "1.59u", "b": 0}, x, RESISTOR_Y, turn=True)
+    return cell.rppd(name, 10, 1.59, x, RESISTOR_Y, turn=True)
 
 
 def draw(output):
