@@ -32,7 +32,7 @@ SHAPES = {
 PAPER_LOSSES = [(0.5e-12, 1.6), (1e-12, 2.4)]
 CROSS_POINT  = (80, model.Mismatch(signal_delay=0.5e-12))
 TAP_SPREAD   = 1.56       # largest step over mean step, schematic trial of the plan
-TAP_DELAYS   = {"tt": 4.73e-12, "slow": 6.21e-12}   # zt_buf_1 extracted delay (datasheet)
+TAP_DELAYS   = {"tt": 4.95e-12, "slow": 6.48e-12}   # zt_buf_1 extracted delay (datasheet)
 
 
 # ----------------------------------------------------------------------------
@@ -253,7 +253,7 @@ within the range tried.
 The steps of an interpolator are not equal. A schematic trial of the plan
 gave a largest step of about {TAP_SPREAD} times the mean, and the mean is the tap
 spacing over 2^N − 1. With one zt_buf_1 stage as the tap spacing (its
-extracted delay is 4.73 ps at tt and 6.21 ps at slow, from *zatrim
+extracted delay is 4.95 ps at tt and 6.48 ps at slow, from *zatrim
 Datasheet*), the bit counts compare as below.
 
 {tap_table(limit_fs * 1e-15)}

@@ -60,8 +60,12 @@ signoff/pending.
      - Current-mode pins are 1.44 µm wide on Metal2 (2.88 mA), and the
        buffer's high-current wires and via arrays were drawn for their
        currents at 0.4 mA a cut.
-     - Template in *zatrim Cell Specification*, section 3. The wiring
-       check is pending as zatrim:spec:wiring_current.
+     - Template in *zatrim Cell Specification*, section 3. The row
+       wiring_current (bench ``benches/wiring.py``, section 3.4) holds
+       every drawn wire and cut array to the current through it, over
+       both corners, −40 °C to 125 °C and 4.94 V to 5.46 V: no net over
+       its limit, least margin 0.093 mA. Its first run flagged twelve
+       nets, which were widened.
    * - 5
      - A numpy trial put the trim-step limit near 45 fs to 68 fs, below the
        steps of a 31-step interpolator; its clock windows were not centred
@@ -83,7 +87,10 @@ signoff/pending.
        track, TopMetal2 straps every 50 µm, and a stated fanout per bias
        cell.
      - The row bias_fanout (at least 18 tails at β 300 over corners,
-       temperatures and supplies, ten stated). Pending:
+       temperatures and supplies, ten stated). The row wiring_current
+       judges the wires that leave the VBIAS track and the rails in each
+       cell (*zatrim Cell Specification*, section 3.4). The rail bodies and
+       their drops wait for the routed block: pending
        zatrim:spec:rail_drop_vee and zatrim:spec:rail_drop_vbias.
    * - 7
      - A fixed VBIAS ran the slow corner 11 % to 19 % high in tail current.

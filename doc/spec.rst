@@ -189,6 +189,85 @@ Each cell is fed from a TopMetal1 stripe through a via stack in the
 routed block, so a rail carries the current of the cells next to that
 stack, split between the two rows that share it.
 
+3.4  Wiring Check
+-----------------
+
+The bench wiring (``python3 benches/wiring.py``, row wiring_current) holds
+every wire and cut array drawn in a cell's own top cell to the current that
+can flow through it. It runs at both corners, at −40 °C and 125 °C, and
+with vdd at 4.94 V and 5.46 V. The limits are those of the SG13G2 Process
+Specification, section 2.15, stated for 11 years at 105 °C; they are used as
+stated at every temperature of the grid, without derating for 125 °C.
+
+==========================  =====================================
+Layer                       Limit
+==========================  =====================================
+Metal1                      1 mA/µm, and 0.36 mA up to 0.36 µm
+Metal2 to Metal5            2 mA/µm, and 0.6 mA up to 0.3 µm
+TopMetal1                   15 mA/µm
+Contact                     0.3 mA per cut
+Via1 to Via4                0.4 mA per cut
+TopVia1                     1.4 mA per cut
+==========================  =====================================
+
+The bench works in four steps.
+
+1. The drawn cells run in one chain on their extracted netlists: zt_bias_1
+   feeds a zt_buf_1 whose inputs are driven at its levels in both states,
+   and whose outputs drive a zt_term50_1. A 0 V source is placed in series
+   with every device terminal and every port, so the operating point gives
+   the current into each terminal.
+2. klayout.db traces each net of the GDS through Metal1 to TopMetal1 and
+   their vias, and finds the npn13G2 and rppd terminals on it from their
+   pin shapes. Drawn nets and devices are matched to the extracted ones by
+   their connections, starting from the port labels.
+3. Each drawn rectangle and each cut array of a net is a node of a graph,
+   with the device terminals it lands on. By Kirchhoff's current law the
+   current through a node is at most what the parts beyond it draw. A node
+   on a loop is bounded by all the current that enters the loop. A wire's
+   width is measured across the current: between the sides where no
+   neighbour meets it.
+4. A net is over its limit if any of its wires or arrays carries more than
+   its limit. The bench prints each node, the worst margin and over_limit.
+
+Two parts are left out, and are judged elsewhere. The metal and contacts
+inside the kit's device cells belong to the device: headroom_source holds
+the npn13G2 current per emitter and term_density the rppd current per µm.
+The body of a joined rail (VCC, VEE and the VBIAS track, every shape inside
+its pin band) carries the current of the row from the block's feeds. It
+waits for the routed block and the rows rail_drop_vee and rail_drop_vbias;
+the wires that leave a rail are judged here.
+
+The first run flagged eleven nets in zt_buf_1 and one in zt_term50_1 at tt,
+125 °C and 5.46 V, where a tail carries 2.8 mA. The resistor feet and heads
+were as wide as the resistors, 1.2 µm and 2.5 µm of Metal1, and the
+collector pads were as wide as the collector pins, 1.85 µm. The feet, heads
+and collector plates were widened, the follower spines and hops were taken
+to 1.6 µm of Metal2 and Metal3, and the head arrays to nine cuts. With these
+changes the sign-off run gives no net over its limit at any point of the
+grid. The least margins are listed below.
+
+======================  ========================================  ==========
+Condition               Least margin                              Margin
+======================  ========================================  ==========
+tt, 125 °C, 5.46 V      zt_bias_1 net a, Metal1 1.0 µm, 0.907 mA  0.093 mA
+tt, −40 °C, 5.46 V      zt_bias_1 net a, Metal1 1.0 µm, 0.868 mA  0.132 mA
+tt, −40 °C, 4.94 V      zt_buf_1 VCC, Metal1 0.30 µm, 0.207 mA    0.153 mA
+slow, −40 °C, 5.46 V    zt_buf_1 VCC, Metal1 0.30 µm, 0.196 mA    0.164 mA
+slow, −40 °C, 4.94 V    zt_buf_1 VCC, Metal1 0.30 µm, 0.192 mA    0.168 mA
+slow, 125 °C, 5.46 V    zt_bias_1 net a, Metal1 1.0 µm, 0.823 mA  0.177 mA
+tt, 125 °C, 4.94 V      zt_buf_1 VCC, Metal1 0.30 µm, 0.181 mA    0.179 mA
+slow, 125 °C, 4.94 V    zt_buf_1 VCC, Metal1 0.30 µm, 0.170 mA    0.190 mA
+======================  ========================================  ==========
+
+The YN plate of zt_buf_1 is checked by hand at tt, 125 °C and 5.46 V. QT
+has three emitters on one RT, and QR has one emitter on three RT in series,
+so at equal VBE the tail is three replica units: 3 × 0.9029 mA = 2.709 mA
+(section 5.2). Two base currents at β of several hundred take under 1 %, so
+about 2.70 mA reaches Y or YN. The plate is 2.80 µm of Metal1, which carries
+2.80 mA, leaving 0.10 mA. The bench gives 2.693 mA and 0.107 mA. The plate
+cannot grow upward, where it would come within 0.18 µm of the VCB via pad.
+
 4  Buffer zt_buf_1
 ==================
 

@@ -15,7 +15,7 @@ module zt_buf_1 (A, AN, Y, YN, VBIAS, VCC, VEE);
     assign YN = ~A;
 
     specify
-        (A => Y) = (4.860, 5.320);
-        (A => YN) = (4.960, 5.410);
+        (A => Y) = (5.030, 5.530);
+        (A => YN) = (5.200, 5.660);
     endspecify
 endmodule

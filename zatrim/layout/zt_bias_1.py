@@ -108,7 +108,8 @@ def draw(output):
     base = qr["B"]
     cell.stub("Metal1", COLUMN - 2.30, base.bottom, COLUMN - 1.50, collector.top)
     cell.stub("Metal1", COLUMN - 2.30, base.bottom, base.left, base.top)
-    cell.stub("Metal1", COLUMN - 2.30, collector.bottom, collector.left, collector.top)
+    # the collector link is as tall as the pad, for the diode current
+    cell.stub("Metal1", COLUMN - 2.30, collector.bottom, collector.left, collector.bottom + PAD_HEIGHT)
 
     # ------------------------------------------------------------------------
     # ER, R1, R2: QR emitter down the replica chain

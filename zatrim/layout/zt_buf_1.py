@@ -33,6 +33,14 @@ COLUMN_4 = 47.00
 RESISTOR_FOOT = 2.60
 HEAD = 0.43
 
+# Metal1 plates where a tail current turns between Metal1 and Metal2 are
+# 2.6 um or more each way (1 mA/um, SG13G2 Process Specification 2.15)
+SPREAD = 0.70        # beyond a collector pin on each side
+PLATE = 3.25         # height over a collector pin
+PLATE_DROP = 1.20    # below the input pins' top end
+FOOT_TAIL = 0.40     # beyond each side of a resistor end carrying a tail
+FOOT_FOLLOWER = 0.20 # beyond each side of a first-follower resistor end
+
 RAIL_TOP = HEIGHT - RAIL_WIDTH / 2
 RAIL_BOTTOM = RAIL_WIDTH / 2
 
@@ -80,6 +88,7 @@ def draw(output):
     # ------------------------------------------------------------------------
 
     riser = (9.50, 10.70)
+    riser_metal1 = 11.10
     cell.boundary()
     cell.rails()
     cell.vbias_track()
@@ -89,9 +98,10 @@ def draw(output):
     # VEE: resistor feet
     # ------------------------------------------------------------------------
 
-    for device in (r1a, r1b, r2a, r2b, rt):
+    for device, spread in ((r1a, FOOT_FOLLOWER), (r1b, FOOT_FOLLOWER),
+                           (r2a, FOOT_TAIL), (r2b, FOOT_TAIL), (rt, FOOT_TAIL)):
         foot = device["P"]
-        cell.stub("Metal1", foot.left, RAIL_BOTTOM - 0.2, foot.right, foot.top)
+        cell.stub("Metal1", foot.left - spread, RAIL_BOTTOM - 0.2, foot.right + spread, foot.top)
 
     # ------------------------------------------------------------------------
     # VCC: collectors, diode and resistor heads
@@ -112,12 +122,12 @@ def draw(output):
 
     # Q1B reaches VCC on a Metal2 riser past Q1A
     collector = q1b["C"]
-    cell.stub("Metal1", riser[0], collector.bottom, collector.right, collector.bottom + 1.24)
+    cell.stub("Metal1", riser[0], collector.bottom, collector.right, collector.bottom + 1.60)
     cell.via12(Box(riser[0], collector.bottom, riser[1], collector.bottom + 1.24))
     # the riser stops short of the rail, so it cannot meet a neighbour's via island
     cell.stub("Metal2", riser[0], collector.bottom, riser[1], RAIL_TOP - 0.24)
     cell.via12(Box(riser[0], RAIL_TOP - 1.04, riser[1], RAIL_TOP - 0.24))
-    cell.stub("Metal1", riser[0], RAIL_TOP - 1.04, riser[1], RAIL_TOP + 0.2)
+    cell.stub("Metal1", riser[0], RAIL_TOP - 1.04, riser_metal1, RAIL_TOP + 0.2)
 
     # ------------------------------------------------------------------------
     # Inputs A and AN
@@ -129,6 +139,8 @@ def draw(output):
         head = load["P"]
         cell.stub("Metal2", left, PIN_TOP, right, head.top)
         cell.via12(Box(left, PIN_TOP, right, head.top))
+        # a Metal1 plate over pin and head, for the driving tail current
+        cell.stub("Metal1", min(left, head.left), PIN_TOP - PLATE_DROP, max(right, head.right), head.top)
         base = follower["B"]
         cell.stub("Metal1", left, base.bottom, base.left + 0.2, base.top)
         cell.via12(Box(left, base.bottom - 0.30, right, base.top))
@@ -143,6 +155,8 @@ def draw(output):
     cell.stub("Metal2", spine[0], 12.04, spine[1], emitter.bottom + 1.19)
     head = r1a["M"]
     cell.via12(Box(spine[0], head.bottom, spine[1], head.top + 0.40))
+    cell.stub("Metal1", head.left - FOOT_FOLLOWER, head.bottom, head.right + FOOT_FOLLOWER,
+              head.top + 0.40)
     base = q2a["B"]
     cell.stub("Metal1", spine[0], base.bottom, base.left + 0.2, base.top)
     cell.via12(Box(spine[0], base.bottom - 0.30, spine[1], base.top))
@@ -157,6 +171,8 @@ def draw(output):
     cell.stub("Metal2", spine[0], base.bottom - 0.30, spine[1], r1b["M"].top + 0.40)
     head = r1b["M"]
     cell.via12(Box(spine[0], head.bottom, spine[1], head.top + 0.40))
+    cell.stub("Metal1", head.left - FOOT_FOLLOWER, head.bottom, head.right + FOOT_FOLLOWER,
+              head.top + 0.40)
     cell.stub("Metal1", spine[0], base.bottom, base.left + 0.2, base.top)
     cell.via12(Box(spine[0], base.bottom - 0.30, spine[1], base.top))
 
@@ -172,27 +188,30 @@ def draw(output):
     collector = q2a["C"]
     cell.stub("Metal2", collector.left, collector.bottom, collector.right, emitter.bottom)
     cell.via12(Box(collector.left, collector.bottom, collector.right, collector.bottom + 1.90))
+    cell.stub("Metal1", collector.left - SPREAD, collector.bottom, collector.right + SPREAD,
+              collector.bottom + PLATE)
 
     collector = q2b["C"]
-    cell.stub("Metal1", collector.left, collector.bottom, spine[1], collector.bottom + 2.40)
+    cell.stub("Metal1", collector.left, collector.bottom, spine[1], collector.bottom + 3.30)
     cell.via12(Box(spine[0], collector.bottom, spine[1], collector.bottom + 2.40))
-    cell.stub("Metal2", spine[0], collector.bottom, spine[1], bus_top)
+    cell.stub("Metal2", spine[0], collector.bottom, spine[1] + 0.40, bus_top)
 
     # ------------------------------------------------------------------------
     # E2A and E2B: second follower emitters
     # ------------------------------------------------------------------------
 
-    for follower, load, switch, spine in ((q2a, r2a, q3a, (30.02, 31.22)), (q2b, r2b, q3b, (33.52, 34.72))):
+    for follower, load, switch, spine in ((q2a, r2a, q3a, (30.02, 31.62)), (q2b, r2b, q3b, (33.52, 35.12))):
         emitter = follower["E"]
-        hop = Box(emitter.left, emitter.bottom, spine[1], emitter.bottom + 1.19)
+        hop = Box(emitter.left, emitter.bottom, spine[1], emitter.top)
         cell.rect("Metal3", hop)
         cell.via23(Box(emitter.left, hop.bottom, emitter.right, hop.top))
         cell.via23(Box(spine[0], hop.bottom, spine[1], hop.top))
         head = load["M"]
         base = switch["B"]
         cell.stub("Metal2", spine[0], min(hop.bottom, base.bottom - 0.30), spine[1],
-             max(head.top + 0.40, base.top))
-        cell.via12(Box(spine[0], head.bottom, spine[1], head.top + 0.40))
+             max(head.top + 0.90, base.top))
+        cell.via12(Box(spine[0], head.bottom, spine[1], head.top + 0.90))
+        cell.stub("Metal1", head.left - FOOT_TAIL, head.bottom, head.right + FOOT_TAIL, head.top + 0.90)
         cell.stub("Metal1", spine[0], base.bottom, base.left + 0.2, base.top)
         cell.via12(Box(spine[0], base.bottom - 0.30, spine[1], base.top))
 
@@ -216,7 +235,9 @@ def draw(output):
     for switch, cascode in ((q3a, q4a), (q3b, q4b)):
         collector, emitter = switch["C"], cascode["E"]
         cell.via12(Box(collector.left, collector.bottom, collector.right, collector.bottom + 1.29))
-        cell.stub("Metal2", collector.left, collector.bottom + 0.02, emitter.right, collector.bottom + 1.29)
+        cell.stub("Metal1", collector.left - SPREAD, collector.bottom, collector.right + SPREAD,
+                  collector.bottom + PLATE)
+        cell.stub("Metal2", collector.left, collector.bottom + 0.02, emitter.right, collector.bottom + 1.62)
         cell.stub("Metal2", emitter.left, emitter.top - 0.10, emitter.right, collector.bottom + 0.10)
 
     # ------------------------------------------------------------------------
@@ -228,6 +249,7 @@ def draw(output):
     cell.stub("Metal2", emitter.right - 0.10, emitter.bottom, head.right, emitter.top)
     cell.stub("Metal2", head.left, emitter.bottom, head.right, head.top + 0.60)
     cell.via12(Box(head.left, head.bottom, head.right, head.top + 0.60))
+    cell.stub("Metal1", head.left - FOOT_TAIL, head.bottom, head.right + FOOT_TAIL, head.top + 0.60)
 
     # ------------------------------------------------------------------------
     # VBIAS: tail base to the track
@@ -242,7 +264,8 @@ def draw(output):
     # Outputs: common-base collectors, YN from the A half
     # ------------------------------------------------------------------------
 
-    for cascode, centre, name, height in ((q4a, PIN_YN, "YN", 2.39), (q4b, PIN_Y, "Y", 2.39)):
+    # 2.80 um keeps the YN plate 0.19 um below the VCB via pad at 25.30 um (M1.b)
+    for cascode, centre, name, height in ((q4a, PIN_YN, "YN", 2.80), (q4b, PIN_Y, "Y", 2.80)):
         left, right = pin_span(centre)
         collector = cascode["C"]
         cell.stub("Metal1", collector.left, collector.bottom, right, collector.bottom + height)

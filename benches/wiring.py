@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+# ============================================================================
+# wiring.py  Current-mode wiring check over every drawn cell
+# ============================================================================
+#
+# Runs the chain of drawn cells (zatrim.wiring.CHAIN) on their extracted
+# netlists in both input states, then judges each cell's drawn wires and
+# cuts against the currents through them. Prints one row per wire or cut
+# array, the worst margin, and over_limit: the nets above a limit.
+#
+# As a sign-off bench it reads SIGNOFF_HEADER and SIGNOFF_NETLIST (the
+# extracted netlist of the bench's cell) and works in SIGNOFF_DIR.
+# Run by hand: python3 benches/wiring.py [corner [temp vdd]].
+
+import os
+import pathlib
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from zatrim import spice, wiring  # noqa: E402
+from zatrim.wiring import WiringError  # noqa: E402
+
+CONFIG = ROOT / "signoff" / "zatrim.toml"
+
+
+def drawn_cells(config=CONFIG, root=ROOT):
+    """{cell: joined ports} of every library cell whose layout is built."""
+    with open(config, "rb") as handle:
+        table = tomllib.load(handle)
+    joined = {entry["name"]: tuple(entry.get("joined", ())) for entry in table.get("cell", [])}
+    found = {}
+    for name in table["library"]["cells"]:
+        if (root / "build" / "gds" / f"{name}.gds").is_file():
+            found[name] = joined.get(name, ())
+    if not found:
+        raise WiringError("no drawn cell has a layout in build/gds")
+    return found
+
+
+def check(header, folder, given=None, root=ROOT):
+    """Items of every drawn cell. GIVEN is the sign-off netlist of the
+    bench's cell; the other cells come from build/extracted, which
+    `signoff extract` writes."""
+    from zatrim.wiring_layout import CellShapes
+
+    cells = drawn_cells(root=root)
+    given_text = pathlib.Path(given).read_text() if given else ""
+    extracted = {}
+    for name in cells:
+        if f".subckt {name.lower()} " in given_text.lower():
+            extracted[name] = wiring.parse_cell(given_text, name)
+            continue
+        path = root / "build" / "extracted" / f"{name}.spice"
+        if not path.is_file():
+            raise WiringError(f"{name} is drawn but has no extracted netlist at {path}")
+        extracted[name] = wiring.parse_cell(path.read_text(), name)
+    if given and not any(f".subckt {name.lower()} " in given_text.lower() for name in cells):
+        raise WiringError(f"the sign-off netlist {given} holds no drawn cell")
+
+    text, sources, _ = wiring.deck(header, extracted)
+    output = spice.run(text, folder, "wiring")
+    currents = wiring.parse_currents(output, sources, wiring.STATES)
+
+    items = []
+    for instance, name, _ in wiring.CHAIN:
+        shapes = CellShapes(root / "build" / "gds" / f"{name}.gds", name, cells[name])
+        netlist = wiring.netlist_of(extracted[name])
+        net_map, device_map = wiring.refine(shapes.netlist(), netlist)
+        terminals, ports = wiring.instance_currents(currents, sources, instance)
+        graphs = [graph._replace(label=net_map.get(graph.net, graph.label))
+                  for graph in shapes.graphs()]
+        items.extend(wiring.judge(name, graphs, wiring.terminal_map(net_map, device_map, netlist),
+                                  terminals, ports))
+    return items
+
+
+def report(items):
+    print(f"{'cell':12s} {'net':14s} {'layer':9s} {'size':>8s} {'mA':>7s} "
+          f"{'limit':>7s} {'margin':>7s}  where (um)")
+    for item in sorted(items, key=lambda item: (item.cell, item.net, item.layer, wiring.margin(item))):
+        unit = "um" if item.layer in wiring.WIRES else "cuts"
+        size = f"{item.size:.3f}" if unit == "um" else f"{item.size:d}"
+        print(f"{item.cell:12s} {item.net:14s} {item.layer:9s} {size:>8s} {item.current:7.3f} "
+              f"{item.capacity:7.3f} {wiring.margin(item):7.3f}  {item.where}")
+    least = wiring.worst(items)
+    print(f"worst: {least.cell} {least.net} {least.layer} at {least.where}, "
+          f"{least.current:.3f} mA of {least.capacity:.3f} mA, margin {wiring.margin(least):.3f} mA")
+    for cell, net in wiring.over_limit(items):
+        print(f"over: {cell} {net}")
+    print(f"over_limit = {len(wiring.over_limit(items))}")
+
+
+def main(argv):
+    try:
+        given = None
+        if "SIGNOFF_HEADER" in os.environ:
+            header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            given = os.environ["SIGNOFF_NETLIST"]
+        else:
+            corners = spice.corners()
+            name = argv[0] if argv else "slow"
+            corner = corners[name] if len(argv) < 3 else spice.corner_at(corners, name, *argv[1:3])
+            header = spice.header(corner)
+            folder = ROOT / "build" / "runs" / "wiring" / name
+        report(check(header, folder, given))
+    except (KeyError, OSError, WiringError, spice.SpiceError) as error:
+        print(f"wiring: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
