@@ -11,7 +11,7 @@ export PYTHONPATH   := $(CURDIR)
 
 CELLS    := zt_buf_1 zt_bias_1 zt_term50_1
 
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/zt_pdly_1.spice
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := build/lef/zt_cml_site.lef $(CELLS:%=build/lef/%.lef)
 

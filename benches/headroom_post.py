@@ -16,6 +16,12 @@ def device_lines(results):
     yield (f"{'device':24s} {'Nx':>3s} {'VCE (V)':>8s} {'VCB (V)':>8s} "
            f"{'Ic/emitter (mA)':>15s} {'base':>8s} {'margin (mV)':>11s}")
     for instance, (_, point, verdict) in results.items():
+        # the delay's tables repeat for every code: one line each
+        if instance.startswith("xpdly_"):
+            yield (f"{instance:24s} worst margin {verdict.margin_mv:.1f} mV at "
+                   f"{verdict.worst.lower()}, least VCE {verdict.vce_min_mv:.1f} mV at "
+                   f"{verdict.least.lower()}, VBIAS {point.bias_current * 1e6:.3f} uA")
+            continue
         for record, margin in zip(point.records, verdict.margins):
             sign = "reversed" if headroom.reversed_base(record) else "forward"
             yield (f"{instance + '.' + record.name.lower():24s} {record.nx:3d} "
@@ -25,12 +31,18 @@ def device_lines(results):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    # --delay: the zt_pdly_1 deck, whose MOS tables must be there
+    delay = "--delay" in argv
+    if delay:
+        argv.remove("--delay")
     try:
         text = spice.run_log(argv, headroom.HeadroomError)
         headroom.tables(text)
         results = headroom.judge_output(text, headroom.schematic_cells())
         total = headroom.totals(results)
+        if delay:
+            mos_margin, mos_worst = headroom.mos_totals(headroom.mos_tables(text))
     except headroom.HeadroomError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
@@ -40,13 +52,17 @@ def main(argv=None):
     for failure in total["failures"]:
         print(f"rule broken: {failure}")
     print(f"worst margin at {total['worst']}, least VCE at {total['least']}")
-    spice.print_figures([
+    figures = [
         ("margin_mv", total["margin_mv"], ".2f"),
         ("reversed", total["reversed"], "d"),
         ("vce_min_mv", total["vce_min_mv"], ".2f"),
         ("sources_over", total["sources_over"], "d"),
         ("rail_pushed", total["rail_pushed"], "d"),
-    ])
+    ]
+    if delay:
+        print(f"worst MOS margin at {mos_worst}")
+        figures.append(("mos_margin_mv", mos_margin, ".2f"))
+    spice.print_figures(figures)
     return 0
 
 

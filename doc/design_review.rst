@@ -75,9 +75,10 @@ signoff/pending.
        windows and band-limited DAC outputs, and sets the step limit.
      - *Trim-Step Study* (``python3 benches/study.py``): with centred
        windows the model loses 1.58 and 2.58 bit at 0.5 and 1 ps (paper 1.6
-       and 2.4), and the step limit is 300 fs at 120 GS/s. The row on the
-       largest step waits for zt_pdly_1: pending
-       zatrim:spec:pdly_largest_step.
+       and 2.4), and the step limit is 300 fs at 120 GS/s. On the zt_pdly_1
+       schematic the largest step is 62.6 fs at tt and 86.6 fs at slow
+       (*zatrim Programmable Delay*, section 4). The extracted row waits for
+       the layout: pending zatrim:spec:pdly_largest_step.
    * - 6
      - A TopMetal1 stripe, a thin via stack and a 0.5 µm VBIAS track
        dropped 6 mV to 54 mV against 0.25 V of degeneration, moving tail
@@ -135,7 +136,10 @@ signoff/pending.
      - moderate
      - The rule is removed; monotonicity and the largest step are judged
        by benches.
-     - Pending: zatrim:spec:pdly_monotonic.
+     - The bench pdly_codes: 0 reversals over 64 codes on the zt_pdly_1
+       schematic at tt and slow (*zatrim Programmable Delay*, section 4).
+       The extracted row waits for the layout: pending
+       zatrim:spec:pdly_monotonic.
    * - 13
      - With a weight switch of zt_pdly_1 off, the npn13G2 above it follows
        VBIAS and lifts the drain of the thin-oxide switch to 1.881 V at tt
@@ -144,8 +148,11 @@ signoff/pending.
      - An sg13_hv_nmos cascode above each switch, its gate on VCAS from an
        rppd divider on VBIAS. In the same run the cascode held the switch
        at 0.727 V and took 1.185 V itself.
-     - ``benches/review_cases.py``, case 1. The MOS row waits for
-       zt_pdly_1: pending zatrim:spec:headroom_mos.
+     - ``benches/review_cases.py``, case 1. The row pdly_headroom_mos holds
+       every MOS device of the zt_pdly_1 schematic over every code, with VDD
+       absent and through code steps (*zatrim Programmable Delay*, section
+       3). The locked row headroom_mos waits for the layout: pending
+       zatrim:spec:headroom_mos.
    * - 14
      - A selector tail on VBIAS below the selector's stack kept 0.108 V of
        VCE and 1.32 mA of 1.6 mA at slow, −40 °C and 4.94 V. At tt, 27 °C
@@ -185,7 +192,9 @@ signoff/pending.
        now w 2.5 µm, l 5.35 µm. With zt_bias_1 its tail keeps 0.717 V at
        slow, −40 °C and 4.94 V.
      - The headroom bench, row headroom_saturation, for zt_buf_1 and
-       zt_bias_1. The weight bank joins it with zt_pdly_1.
+       zt_bias_1. For the weight bank of zt_pdly_1 (39 µA units) the row
+       pdly_headroom_saturation holds its schematic over every code
+       (*zatrim Programmable Delay*, section 3).
    * - 18
      - The idle pair of the interpolator shows reverse base currents of
        picoamperes whose sign gmin decides, which would fail a correct
@@ -193,13 +202,16 @@ signoff/pending.
      - moderate
      - A reversal counts only above 1 nA out of the base, and every bench
        states its gmin.
-     - Tests at 0.9 nA and 1.1 nA in ``tests/test_headroom.py``. The MOS row
-       at two gmin values: pending zatrim:spec:headroom_mos.
+     - Tests at 0.9 nA and 1.1 nA in ``tests/test_headroom.py``. The idle
+       pair of zt_pdly_1 is in the row pdly_headroom_reversal at every code,
+       and the MOS row runs at gmin 1e-12 and 1e-15 (*zatrim Programmable
+       Delay*, section 3).
    * - 19
      - A thin-oxide cascode conducts above 1.32 V for 13 ps to 0.54 ns after
        a code step, while its drain discharges, which no DC row sees.
      - moderate
      - The cascode is an sg13_hv_nmos (*zatrim Cell Specification*, section
        8.1).
-     - A code-step transient in the MOS row, which waits for zt_pdly_1:
-       pending zatrim:spec:headroom_mos.
+     - The code-step transient of the row pdly_headroom_mos: codes 31, 32,
+       31, 0, 63, 0 with 50 ps and 5 ns gate edges, at −40 °C and 125 °C
+       (*zatrim Programmable Delay*, section 3).

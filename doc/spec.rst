@@ -547,7 +547,9 @@ picoseconds while its drain discharges after a code step. N, the unit size
 and the tail current are chosen with the headroom rules over every code at
 −40 °C before the layout.
 
-The largest step of zt_pdly_1 must be at most 300 fs at both corners. This is
+The circuit, its sizing and its schematic runs are given in *zatrim
+Programmable Delay*. The largest step of zt_pdly_1 must be at most 300 fs
+at both corners. This is
 the step whose half-step residual costs at most 0.5 bit of an ideal 8-bit
 converter at 120 GS/s at every output frequency, from *Trim-Step Study*,
 section 5. That study recommends N = 6 with one zt_buf_1 stage as the tap

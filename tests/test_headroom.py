@@ -508,9 +508,16 @@ def test_deck_needs_both_cells():
         headroom.input_levels("a_middle")
 
 
-def test_committed_deck_is_generated(netlists):
+def test_committed_decks_are_generated(netlists):
     committed = (ROOT / "benches" / "headroom.sp").read_text()
     assert committed == headroom.bench_deck(headroom.schematic_cells())
+    committed = (ROOT / "benches" / "pdly_headroom.sp").read_text()
+    assert committed == headroom.delay_deck(headroom.schematic_cells())
+
+
+def test_delay_deck_needs_the_delay():
+    with pytest.raises(HeadroomError, match="needs zt_pdly_1"):
+        headroom.delay_deck({"zt_buf_1": BUFFER, "zt_bias_1": BIAS})
 
 
 def test_fixture_in_the_configuration():
@@ -540,7 +547,7 @@ def size(cell, name):
 
 @pytest.fixture(scope="module")
 def netlists():
-    targets = [f"build/xschem/{cell}.spice" for cell in headroom.CELLS]
+    targets = [f"build/xschem/{cell}.spice" for cell in headroom.CELLS + (headroom.DELAY,)]
     result = subprocess.run(["make", *targets], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         pytest.fail(f"cannot make the netlists:\n{result.stdout}{result.stderr}")
@@ -551,8 +558,9 @@ def test_tail_vce_by_hand(netlists, tmp_path):
     corner = spice.corners()["tt"]
     includes = "\n".join(f".include {headroom.NETLISTS / f'{cell}.spice'}"
                          for cell in headroom.CELLS)
+    cells = {name: netlists[name] for name in headroom.CELLS}
     deck = (f"* hand check\n{spice.header(corner)}\n"
-            f"{includes}\n{headroom.bench_deck(netlists)}")
+            f"{includes}\n{headroom.bench_deck(cells)}")
     output = spice.run(deck, tmp_path, "op")
     results = headroom.judge_output(output, netlists)
     buffer = {record.name: record for record in results["xdut_h"][1].records}
@@ -581,3 +589,109 @@ def test_post_script_fails_on_bad_logs(tmp_path):
     garbled = subprocess.run(["python3", str(script), str(tmp_path)],
                              capture_output=True, text=True)
     assert garbled.returncode == 1 and "not closed" in garbled.stderr
+
+
+# ----------------------------------------------------------------------------
+# Programmable delay: selects, MOS tables and the MOS margin
+# ----------------------------------------------------------------------------
+
+DELAY_NETLIST = """
+.subckt zt_case A SA[1] SA[0] SB[1] SB[0] VBIAS VCC VEE
+x1 A AN T TN VBIAS VCC VEE zt_buf_1
+XQW TAIL VBIAS EW VEE npn13G2 Nx=2
+XMC D VCAS W VEE sg13_hv_nmos w=15e-6 l=0.45e-6 ng=2 m=1
+XMS W SA[0] VEE VEE sg13_lv_nmos w=3e-6 l=0.13e-6 ng=1 m=1
+.ends
+"""
+
+
+def test_delay_netlist_holds_mos_and_cells():
+    cell = headroom.parse_subcircuit(DELAY_NETLIST, "zt_case")
+    assert [device.name for device in cell.devices] == ["XQW"]
+    assert cell.mos[0] == headroom.MosDevice("XMC", "D", "VCAS", "W", "sg13_hv_nmos")
+    assert cell.mos[1].gate == "SA[0]"
+    assert cell.children == (headroom.Child("x1", "zt_buf_1",
+                                            ("A", "AN", "T", "TN", "VBIAS", "VCC", "VEE")),)
+    assert [port for port, _, _ in headroom.select_nets(cell)] == ["SA[1]", "SA[0]", "SB[1]", "SB[0]"]
+
+
+@pytest.mark.parametrize("code, bit, side, level", [
+    (0, 0, "A", 1), (0, 0, "B", 0), (5, 0, "B", 1), (5, 1, "B", 0), (5, 2, "A", 0),
+    (63, 5, "A", 0), (64, 3, "A", 0), (64, 3, "B", 0),
+])
+def test_select_levels(code, bit, side, level):
+    assert headroom.select_level(code, bit, side) == level
+
+
+def test_step_waveform_returns_to_its_start():
+    pwl, stop = headroom._step_pwl(0, "A")
+    values = pwl.split()[1::2]
+    assert values[0] == "{vlogic*0}" and values[-1] == "{vlogic*0}"
+    assert stop > 2 * sum(hold for _, hold in headroom.STEP_EDGES)
+
+
+def mos_table(rows, label="xpdly_k0_c0", count=None):
+    count = len(rows) if count is None else count
+    lines = [f"headmos begin {label} {count}"]
+    lines += [f"headmos mos {name} {model} {vgs} {vgd} {vds}" for name, model, vgs, vgd, vds in rows]
+    lines.append(f"headmos end {label} {count}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("model, value, passes", [
+    ("sg13_lv_nmos", 1.31, True), ("sg13_lv_nmos", 1.33, False),
+    ("sg13_hv_nmos", 3.62, True), ("sg13_hv_nmos", 3.64, False),
+])
+def test_mos_limit_on_both_sides(model, value, passes):
+    records = headroom.mos_tables(mos_table([("xm1", model, 0.1, value, 0.2)]))
+    margin, worst = headroom.mos_totals(records)
+    assert (margin >= 0) is passes
+    assert margin == pytest.approx(((1.32 if "lv" in model else 3.63) - value) * 1e3)
+    assert worst == "xpdly_k0_c0.xm1"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_mos_in_either_order(order):
+    rows = [("xm1", "sg13_lv_nmos", 1.0, 0.2, 0.3), ("xm2", "sg13_hv_nmos", 0.5, 3.5, 1.0),
+            ("xm3", "sg13_lv_nmos", 0.9, 0.1, 1.2)][::order]
+    margin, worst = headroom.mos_totals(headroom.mos_tables(mos_table(rows)))
+    assert worst.endswith("xm3") and margin == pytest.approx(120)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (mos_table([("xm1", "sg13_lv_nmos", 1, 1, 1)]).replace("headmos end xpdly_k0_c0 1\n", ""),
+     "not closed"),
+    (mos_table([("xm1", "sg13_lv_nmos", 1, 1, 1)], count=2), "header says 2"),
+    (mos_table([("xm1", "nokit_nmos", 1, 1, 1)]), "no voltage limit"),
+    (mos_table([("xm1", "sg13_lv_nmos", "one", 1, 1)]), "not a number"),
+    ("headmos begin c0 1\nheadmos mos xm1 sg13_lv_nmos 1 1\nheadmos end c0 1\n", "expected"),
+    ("headroom begin xdut zt_buf_1 1\n", "no headmos rows"),
+])
+def test_bad_mos_tables_fail(text, message):
+    with pytest.raises(HeadroomError, match=message):
+        headroom.mos_tables(text)
+
+
+def test_off_stack_split_by_hand(netlists, tmp_path):
+    """VCAS of the divider by hand, and an off switch below it."""
+    corner = spice.corners()["tt"]
+    names = headroom.CELLS + (headroom.DELAY,)
+    includes = "\n".join(f".include {headroom.NETLISTS / f'{cell}.spice'}" for cell in names)
+    cells = {name: netlists[name] for name in names}
+    deck = (f"* off stack\n{spice.header(corner)}\n.param vlogic={corner['params']['vlogic']}\n"
+            f"{includes}\n{headroom.delay_deck(cells, codes=(0,), steps=False)}")
+    output = spice.run(deck, tmp_path, "op")
+    mos = {(record.label, record.name): record for record in headroom.mos_tables(output)}
+    results = headroom.judge_output(output, cells)
+    delay = {record.name: record for record in results["xpdly_k0_c0"][1].records}
+
+    # code 0: every B weight off, so its cascode sits on VCAS above an off switch
+    top = rppd_ohms(*size(netlists["zt_pdly_1"], "XRC1"))
+    low = rppd_ohms(*size(netlists["zt_pdly_1"], "XRC2"))
+    vbias = delay["XQWA0_0"].vb
+    vcas = vbias * low / (top + low)
+    cascode, switch = mos[("xpdly_k0_c0", "xmcb5")], mos[("xpdly_k0_c0", "xmsb5")]
+    assert cascode.vgs + switch.vds == pytest.approx(vcas, rel=0.01)
+    assert 0.2 < switch.vds < vcas
+

@@ -22,6 +22,9 @@ CONDUCTING     = 10e-6    # A per emitter, least Ic of a conducting device
 REVERSAL       = 1e-9     # A out of the base, least reverse current counted
 SOURCE_LIMIT   = 1.2e-3   # A per emitter, devices with the base on the bias net
 GMIN           = 1e-12    # S, ngspice default, which the kit's .spiceinit keeps
+GMIN_LOW       = 1e-15    # S, second run of the MOS row: an off stack divides by leakage
+MOS_LIMITS     = {"sg13_lv_nmos": 1.32, "sg13_lv_pmos": 1.32, "sg13_hv_nmos": 3.63}
+PROJECT_CELLS  = ("zt_buf_1", "zt_bias_1", "zt_term50_1")
 
 MODEL          = "npn13g2"
 KIT_INSTANCE   = "qnpn13g2"
@@ -30,7 +33,10 @@ BENCH_TAG      = "opbench"
 ROW_FIELDS     = ("vc", "vb", "ve", "ic", "ib")
 
 Device         = collections.namedtuple("Device", "name collector base emitter nx")
-Subcircuit     = collections.namedtuple("Subcircuit", "name ports devices settings")
+MosDevice      = collections.namedtuple("MosDevice", "name drain gate source model")
+Child          = collections.namedtuple("Child", "name cell nodes")
+Subcircuit     = collections.namedtuple("Subcircuit", "name ports devices settings mos children",
+                                        defaults=((), ()))
 Record         = collections.namedtuple(
     "Record", "name nx base_net vc vb ve ic ib vce vcb vbe ic_per_emitter")
 OperatingPoint = collections.namedtuple("OperatingPoint", "records bias_current")
@@ -94,6 +100,8 @@ def parse_subcircuit(text, name):
 
     ports = None
     devices = []
+    mos = []
+    children = []
     settings = {}
     for card in _cards(text):
         fields = card.split()
@@ -119,7 +127,16 @@ def parse_subcircuit(text, name):
                               (field.split("=", 1) for field in fields if "=" in field)}
 
         positional = [field for field in fields if "=" not in field]
-        if positional[-1].lower() != MODEL:
+        model = positional[-1].lower()
+        if model in MOS_LIMITS:
+            if len(positional) != 6:
+                raise HeadroomError(f"{fields[0]}: a MOS device needs 4 nodes")
+            mos.append(MosDevice(fields[0], positional[1], positional[2], positional[3], model))
+            continue
+        if model in PROJECT_CELLS:
+            children.append(Child(fields[0], model, tuple(positional[1:-1])))
+            continue
+        if model != MODEL:
             continue
         nodes = positional[1:-1]
         if len(nodes) != 4:
@@ -133,7 +150,7 @@ def parse_subcircuit(text, name):
 
     if not devices:
         raise HeadroomError(f".subckt {name} holds no npn13G2")
-    return Subcircuit(name, ports, tuple(devices), settings)
+    return Subcircuit(name, ports, tuple(devices), settings, tuple(mos), tuple(children))
 
 
 def load_subcircuit(path, name):
@@ -163,8 +180,12 @@ def device_vector(instance, device):
     return f"@q.{instance}.{device.name}.{KIT_INSTANCE}".lower()
 
 
-def control_lines(subcircuit, instance, nets, bias_source):
-    """ngspice lines that print every device of INSTANCE after an op."""
+def control_lines(subcircuit, instance, nets, bias_source, label=None):
+    """ngspice lines that print every device of INSTANCE after an op.
+
+    LABEL names the table, for an instance printed once per case; it may
+    hold a control variable such as $code.
+    """
     if len(nets) != len(subcircuit.ports):
         raise HeadroomError(f"{instance}: {len(nets)} nets for "
                             f"{len(subcircuit.ports)} ports of {subcircuit.name}")
@@ -174,9 +195,11 @@ def control_lines(subcircuit, instance, nets, bias_source):
 
     # Every device gets its own vectors, so a failed let cannot repeat the
     # values of the device before it.
-    lines = [f'echo "{TAG} begin {instance} {subcircuit.name.lower()} {count}"']
+    label = (label or instance).lower()
+    stem = instance.replace(".", "_")
+    lines = [f'echo "{TAG} begin {label} {subcircuit.name.lower()} {count}"']
     for index, device in enumerate(subcircuit.devices):
-        prefix = f"hr_{instance}_{index}"
+        prefix = f"hr_{stem}_{index}"
         for field, net in (("vc", device.collector), ("vb", device.base),
                            ("ve", device.emitter)):
             vector = _node(net, ports, instance)
@@ -186,9 +209,9 @@ def control_lines(subcircuit, instance, nets, bias_source):
         lines.append(f"let {prefix}_ib = {vector}[ib]")
         row = " ".join(f"$&{prefix}_{field}" for field in ROW_FIELDS)
         lines.append(f'echo "{TAG} device {device.name.lower()} {row}"')
-    lines.append(f"let hr_{instance}_bias = i({bias_source.lower()})")
-    lines.append(f'echo "{TAG} bias $&hr_{instance}_bias"')
-    lines.append(f'echo "{TAG} end {instance} {count}"')
+    lines.append(f"let hr_{stem}_bias = i({bias_source.lower()})")
+    lines.append(f'echo "{TAG} bias $&hr_{stem}_bias"')
+    lines.append(f'echo "{TAG} end {label} {count}"')
     return "\n".join(lines)
 
 
@@ -370,6 +393,7 @@ SUMMARY_TAG    = "opbench"
 SUMMARY_FIELDS = ("vbias", "swing", "cell", "supply")
 CELLS          = (fixture.BIAS_CELL, fixture.BUFFER)
 DECK           = spice.ROOT / "benches" / "headroom.sp"
+DELAY_DECK     = spice.ROOT / "benches" / "pdly_headroom.sp"
 NETLISTS       = spice.ROOT / "build" / "xschem"
 GENERATOR      = "python3 -m zatrim.headroom"
 
@@ -435,6 +459,182 @@ def state_block(state, cells):
     return "\n".join(lines), "\n".join(controls)
 
 
+# ----------------------------------------------------------------------------
+# Programmable delay
+# ----------------------------------------------------------------------------
+# One zt_pdly_1 on its own bias cell drives a fanout-of-one load. Its select
+# lines are altered through every code and through code 64, which stands for
+# every gate at VEE (VDD absent). Three cases run every code: A high and A
+# low at gmin 1e-12, and A high at 1e-15 for the MOS row, whose stress does
+# not depend on the input state. A transient then steps the code
+# 31, 32, 31, 0, 63, 0 with 50 ps gate edges and again with 5 ns edges, and
+# the MOS row takes the peak of each voltage.
+
+DELAY       = "zt_pdly_1"
+MOS_TAG     = "headmos"
+CASES       = (("h", "{vdd}", "{vdd-0.3}", GMIN), ("l", "{vdd-0.3}", "{vdd}", GMIN),
+               ("h", "{vdd}", "{vdd-0.3}", GMIN_LOW))
+ABSENT      = 64
+STEP_CODES  = (31, 32, 31, 0, 63, 0)
+STEP_EDGES  = ((50e-12, 3e-9), (5e-9, 25e-9))   # gate edge, time per code
+
+
+def select_nets(subcircuit):
+    """(port, bit, side) of every select port, SA[k] or SB[k]."""
+    found = []
+    for port in subcircuit.ports:
+        match = re.fullmatch(r"S([AB])\[(\d+)\]", port, re.IGNORECASE)
+        if match:
+            found.append((port, int(match.group(2)), match.group(1).upper()))
+    if not found:
+        raise HeadroomError(f"{subcircuit.name} has no select ports")
+    return found
+
+
+def select_level(code, bit, side):
+    """0 or 1: whether SA[bit] or SB[bit] is at vlogic for CODE (64: none)."""
+    if code == ABSENT:
+        return 0
+    on_b = (code >> bit) & 1
+    return on_b if side == "B" else 1 - on_b
+
+
+def _step_pwl(bit, side):
+    """PWL, relative to code 31, of one select line through the step codes."""
+    base = select_level(STEP_CODES[0], bit, side)
+    points = [(0.0, 0)]
+    time = 0.0
+    for edge, hold in STEP_EDGES:
+        level = base
+        for code in STEP_CODES[1:]:
+            time += hold
+            target = select_level(code, bit, side)
+            points.append((time, level - base))
+            points.append((time + edge, target - base))
+            level = target
+        time += hold
+        # back to code 31 before the next edge rate
+        points.append((time, level - base))
+        points.append((time + edge, 0))
+    return " ".join(f"{t:.4g} {{vlogic*{value}}}" for t, value in points), time + STEP_EDGES[-1][1]
+
+
+def mos_lines(subcircuit, instance, ports, label, peak=False):
+    """ngspice lines that print |VGS|, |VGD| and |VDS| of every MOS of INSTANCE."""
+    count = len(subcircuit.mos)
+    stem = instance.replace(".", "_")
+    lines = [f'echo "{MOS_TAG} begin {label} {count}"']
+    for index, device in enumerate(subcircuit.mos):
+        prefix = f"hm_{stem}_{index}"
+        nodes = {}
+        for field, net in (("d", device.drain), ("g", device.gate), ("s", device.source)):
+            nodes[field] = _node(net, ports, instance) or "0"
+        for name, (high, low) in (("vgs", ("g", "s")), ("vgd", ("g", "d")), ("vds", ("d", "s"))):
+            value = f"abs({nodes[high]} - {nodes[low]})"
+            lines.append(f"let {prefix}_{name} = {'vecmax(' + value + ')' if peak else value}")
+        row = " ".join(f"$&{prefix}_{name}" for name in ("vgs", "vgd", "vds"))
+        lines.append(f'echo "{MOS_TAG} mos {device.name.lower()} {device.model} {row}"')
+    lines.append(f'echo "{MOS_TAG} end {label} {count}"')
+    return "\n".join(lines)
+
+
+def delay_block(cells, codes=None, steps=True):
+    """Circuit and control lines of the programmable delay section.
+
+    CODES (every code and the absent VDD by default) and STEPS narrow the
+    section for tests.
+    """
+    codes = list(range(ABSENT + 1)) if codes is None else list(codes)
+    bias, buffer, delay = cells[fixture.BIAS_CELL], cells[fixture.BUFFER], cells[DELAY]
+    selects = select_nets(delay)
+    nets = {"A": "a_p", "AN": "an_p", "Y": "y_p", "YN": "yn_p", "VBIAS": "bias_pdly",
+            "VCC": "vcc_p", "VEE": "0"}
+    lines = [
+        "* programmable delay",
+        "vsupply_p vcc_p 0 dc {vdd}",
+        "va_p a_p 0 dc {vdd}",
+        "van_p an_p 0 dc {vdd-0.3}",
+        "vrail_p bias_p rail_p dc 0",
+        "vbias_pdly rail_p bias_pdly dc 0",
+        "vbias_pload rail_p bias_pload dc 0",
+        f"xbias_p bias_p vcc_p 0 {bias.name}",
+    ]
+    stop = 0.0
+    for port, bit, side in selects:
+        net = f"s{side.lower()}{bit}_p"
+        nets[port.upper()] = net
+        pwl, stop = _step_pwl(bit, side)
+        lines.append(f"vs{side.lower()}{bit}_p {net} st{side.lower()}{bit}_p dc 0")
+        lines.append(f"vt{side.lower()}{bit}_p st{side.lower()}{bit}_p 0 pwl({pwl})")
+    nodes = _connect(delay, nets)
+    lines.append(f"xpdly {' '.join(nodes)} {delay.name}")
+    lines.append(f"xpload y_p yn_p ly_p lyn_p bias_pload vcc_p 0 {buffer.name}")
+    lines.append(fixture.load_resistor("xrly_p", "ly_p", "vcc_p", "0"))
+    lines.append(fixture.load_resistor("xrlyn_p", "lyn_p", "vcc_p", "0"))
+
+    ports = {port.upper(): net for port, net in zip(delay.ports, nodes)}
+    children = []
+    for child in delay.children:
+        if child.cell not in cells:
+            raise HeadroomError(f"{delay.name}: no netlist for its cell {child.cell}")
+        outer = [ports.get(node.upper(), f"xpdly.{node}".lower()) if node.upper() != "VEE"
+                 else "0" for node in child.nodes]
+        children.append((f"xpdly.{child.name}".lower(), cells[child.cell], outer))
+
+    # vectors made in the const plot stay visible after each new analysis
+    controls = ["* programmable delay, every code in every case", "setplot const"]
+    for port, bit, side in selects:
+        levels = " ".join(str(select_level(code, bit, side)) for code in range(ABSENT + 1))
+        controls.append(f"compose hs_{side.lower()}{bit} values {levels}")
+    controls.append("let hr_vlogic = hp_vlogic")
+    for number, (state, high, low, gmin) in enumerate(CASES):
+        tag = f"k{number}"
+        controls.append(f"alter va_p dc = {'$&hp_high' if state == 'h' else '$&hp_low'}")
+        controls.append(f"alter van_p dc = {'$&hp_low' if state == 'h' else '$&hp_high'}")
+        controls.append(f"option gmin={gmin:g}")
+        controls.append(f"foreach code {' '.join(str(code) for code in codes)}")
+        for port, bit, side in selects:
+            name = f"{side.lower()}{bit}"
+            controls.append(f"  let hr_level = hr_vlogic * hs_{name}[$code]")
+            controls.append(f"  alter vs{name}_p dc = $&hr_level")
+        controls.append("  op")
+        # $code ends each label, where ngspice reads the variable name up to
+        label = f"xpdly_{tag}_c$code"
+        controls.append(control_lines(delay, "xpdly", nodes, "vbias_pdly", label))
+        for instance, cell, outer in children:
+            controls.append(control_lines(cell, instance, outer, "vbias_pdly",
+                                          f"xpdly_{tag}_{instance.split('.')[-1]}_c$code"))
+        controls.append(mos_lines(delay, "xpdly", ports, label))
+        # every op leaves a plot, and hundreds of them slow ngspice down
+        controls.append("  destroy all")
+        controls.append("end")
+
+    if not steps:
+        return "\n".join(lines + params_lines()), "\n".join(controls)
+
+    # code steps from code 31, at the first case's gmin and input
+    controls.append(f"option gmin={GMIN:g}")
+    controls.append("alter va_p dc = $&hp_high")
+    controls.append("alter van_p dc = $&hp_low")
+    for port, bit, side in selects:
+        name = f"{side.lower()}{bit}"
+        controls.append(f"let hr_level = hr_vlogic * hs_{name}[{STEP_CODES[0]}]")
+        controls.append(f"alter vs{name}_p dc = $&hr_level")
+    # On the 50 ps select edges at 125 °C the trapezoidal method, and gear
+    # with the default tolerances, stop with a timestep too small in the
+    # bias cell. Gear with 100 times tighter charge and 10 times tighter
+    # current tolerances runs at every corner.
+    controls.append("option method=gear chgtol=1e-16 abstol=1e-13")
+    controls.append(f"tran 1n {stop:.4g}")
+    controls.append(mos_lines(delay, "xpdly", ports, "xpdly_steps", peak=True))
+    return "\n".join(lines + params_lines()), "\n".join(controls)
+
+
+def params_lines():
+    return [".csparam hp_vlogic = {vlogic}", ".csparam hp_high = {vdd}",
+            ".csparam hp_low = {vdd-0.3}"]
+
+
 def bench_deck(cells):
     """The headroom deck over CELLS, a dict of cell name to subcircuit."""
     missing = [name for name in CELLS if name not in cells]
@@ -442,8 +642,23 @@ def bench_deck(cells):
         raise HeadroomError(f"the headroom deck needs {', '.join(missing)}")
     blocks = [state_block(state, cells) for state in STATES]
     circuit = "\n\n".join(block[0] for block in blocks)
-    controls = "\n".join(block[1] for block in blocks)
-    return f"""* headroom  operating point of every npn13G2 in every drawn cell
+    controls = "\n".join(["op"] + [block[1] for block in blocks])
+    return _deck("headroom  operating point of every npn13G2 in every drawn cell",
+                 circuit, controls)
+
+
+def delay_deck(cells, **narrow):
+    """The headroom deck of zt_pdly_1 over every code; NARROW goes to delay_block."""
+    missing = [name for name in CELLS + (DELAY,) if name not in cells]
+    if missing:
+        raise HeadroomError(f"the delay's headroom deck needs {', '.join(missing)}")
+    circuit, controls = delay_block(cells, **narrow)
+    return _deck("pdly_headroom  npn13G2 and MOS operating points of zt_pdly_1 over every code",
+                 circuit, controls)
+
+
+def _deck(title, circuit, controls):
+    return f"""* {title}
 * Generated by {GENERATOR} from the schematic netlists. Do not edit.
 
 {circuit}
@@ -452,7 +667,6 @@ def bench_deck(cells):
 
 .control
 version -s
-op
 {controls}
 .endc
 .end
@@ -462,7 +676,7 @@ op
 def schematic_cells(folder=None):
     folder = pathlib.Path(folder or NETLISTS)
     return {name: load_subcircuit(folder / f"{name}.spice", name)
-            for name in CELLS}
+            for name in CELLS + (DELAY,)}
 
 
 def parse_summary(text):
@@ -495,6 +709,54 @@ def judge_output(text, cells):
     return results
 
 
+MosRecord = collections.namedtuple("MosRecord", "label name model vgs vgd vds")
+
+
+def mos_tables(text):
+    """Every MOS row of every printed MOS table, checked for closure and count."""
+    rows = _tagged(text, MOS_TAG)
+    if not rows:
+        raise HeadroomError(f"no {MOS_TAG} rows in ngspice output")
+    records = []
+    label, count, body = None, 0, []
+    for number, fields in rows:
+        if fields and fields[0] == "begin":
+            if label is not None or len(fields) != 3:
+                raise HeadroomError(f"line {number}: MOS table not closed or garbled")
+            label, count, body = fields[1], fields[2], []
+        elif fields and fields[0] == "end":
+            if label is None or fields[1:] != [label, count]:
+                raise HeadroomError(f"line {number}: MOS table end does not match its begin")
+            if str(len(body)) != count:
+                raise HeadroomError(f"line {number}: {label} has {len(body)} MOS rows, "
+                                    f"its header says {count}")
+            records.extend(body)
+            label = None
+        elif label is None or len(fields) != 6 or fields[0] != "mos":
+            raise HeadroomError(f"line {number}: expected '{MOS_TAG} mos <name> <model> "
+                                f"<vgs> <vgd> <vds>' inside a table")
+        else:
+            if fields[2] not in MOS_LIMITS:
+                raise HeadroomError(f"line {number}: no voltage limit for {fields[2]}")
+            values = [_number(field, f"line {number}") for field in fields[3:]]
+            body.append(MosRecord(label, fields[1], fields[2], *values))
+    if label is not None:
+        raise HeadroomError(f"MOS table {label} is not closed, output truncated")
+    if not records:
+        raise HeadroomError("the MOS tables hold no device")
+    return records
+
+
+def mos_margin_mv(record):
+    return (MOS_LIMITS[record.model] - max(record.vgs, record.vgd, record.vds)) * 1e3
+
+
+def mos_totals(records):
+    """Worst MOS margin in mV and where it is."""
+    worst = min(records, key=mos_margin_mv)
+    return mos_margin_mv(worst), f"{worst.label}.{worst.name}"
+
+
 def totals(results):
     """Worst margin, reversed count, least conducting VCE and failures."""
     if not results:
@@ -521,16 +783,20 @@ def main(argv=None):
     import argparse
     import sys
 
-    parser = argparse.ArgumentParser(description="Write the headroom deck.")
+    parser = argparse.ArgumentParser(description="Write the headroom decks.")
     parser.add_argument("--netlists", default=str(NETLISTS))
-    parser.add_argument("output", nargs="?", default=str(DECK))
+    parser.add_argument("--deck", default=str(DECK))
+    parser.add_argument("--delay-deck", default=str(DELAY_DECK))
     args = parser.parse_args(argv)
     try:
-        text = bench_deck(schematic_cells(args.netlists))
+        cells = schematic_cells(args.netlists)
+        text = bench_deck(cells)
+        delay_text = delay_deck(cells)
     except HeadroomError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
-    pathlib.Path(args.output).write_text(text)
+    pathlib.Path(args.deck).write_text(text)
+    pathlib.Path(args.delay_deck).write_text(delay_text)
     return 0
 
 

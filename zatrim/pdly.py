@@ -1,0 +1,191 @@
+# ============================================================================
+# pdly.py  Circuit of the programmable delay zt_pdly_1
+# ============================================================================
+#
+# One description of the cell, from which xschem/zt_pdly_1.sch is drawn
+# (python3 -m zatrim.schematic) and against which its benches are built.
+#
+# X1 buffers the input into tap A, X2 delays tap A by one stage into tap B.
+# Each tap drives two follower pairs and a switch pair, as in zt_buf_1; the
+# two switch pairs share one common-base output pair. Each pair's tail is the
+# sum of N binary-weighted sources: weight k is a pair of npn13G2 sources of
+# 2^k unit emitters on VBIAS, one on pair A and one on pair B, each
+# degenerated to VEE through an sg13_hv_nmos cascode on VCAS and an
+# sg13_lv_nmos switch driven by SA[k] or SB[k].
+
+import collections
+
+NAME = "zt_pdly_1"
+BITS = 6
+UNITS = 2 ** BITS - 1
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+# A unit emitter runs the tail of zt_buf_1 (2.4 mA at tt) over 63. All
+# degeneration resistors are 1.0 um wide, so the weights' ratios do not
+# depend on the rppd width delta; a device of Nx emitters has 1/Nx of the
+# unit length. The MOS widths scale with the weight.
+
+NX_MAX       = 8
+UNIT_W       = 1.0          # um, rppd width of every weight resistor
+UNIT_L       = 145.0        # um, rppd length for one emitter
+CASCODE_W    = 7.5          # um per unit emitter, sg13_hv_nmos
+CASCODE_L    = 0.45
+SWITCH_W     = 1.5          # um per unit emitter, sg13_lv_nmos
+SWITCH_L     = 0.13
+FINGER_W     = 10.0         # um, largest finger width
+DIVIDER_TOP  = (0.5, 100.0)  # rppd w, l of VBIAS to VCAS
+DIVIDER_LOW  = (0.5, 90.0)   # rppd w, l of VCAS to VEE
+
+PORTS = ("A", "AN", "Y", "YN",
+         *[f"SA[{k}]" for k in reversed(range(BITS))],
+         *[f"SB[{k}]" for k in reversed(range(BITS))],
+         "VBIAS", "VCC", "VEE")
+
+Instance = collections.namedtuple("Instance", "name symbol params pins")
+
+
+def weight_devices(k):
+    """Nx of each npn13G2 of weight k."""
+    units = 2 ** k
+    if units <= NX_MAX:
+        return [units]
+    return [NX_MAX] * (units // NX_MAX)
+
+
+def _fmt(value):
+    return f"{value:g}e-6"
+
+
+def rppd(name, a, b, w, l):
+    return Instance(name, "sg13g2_pr/rppd.sym",
+                    {"w": _fmt(w), "l": _fmt(l), "b": "0", "m": "1"},
+                    {"P": a, "M": b})
+
+
+def npn(name, c, b, e, nx=1):
+    return Instance(name, "sg13g2_pr/npn13G2.sym", {"Nx": str(nx)},
+                    {"C": c, "B": b, "E": e, "S": "VEE"})
+
+
+def mos(name, kind, d, g, s, w, l):
+    fingers = max(1, int(-(-w // FINGER_W)))
+    return Instance(name, f"sg13g2_pr/{kind}.sym",
+                    {"w": _fmt(round(w, 4)), "l": _fmt(l), "ng": str(fingers), "m": "1"},
+                    {"D": d, "G": g, "S": s, "B": "VEE"})
+
+
+def front_end(tap, positive, negative, diode, ends):
+    """Follower pairs and switch pair of one tap, as in zt_buf_1."""
+    p, n = ends
+    return [
+        npn(f"Q1{p}", "VCC", positive, f"E1{p}"),
+        npn(f"Q1{n}", "VCC", negative, f"E1{n}"),
+        rppd(f"R1{p}", f"E1{p}", "VEE", 1.2, 15.6),
+        rppd(f"R1{n}", f"E1{n}", "VEE", 1.2, 15.6),
+        npn(f"QD{tap}", "VCC", "VCC", diode, 2),
+        npn(f"Q2{p}", diode, f"E1{p}", f"E2{p}"),
+        npn(f"Q2{n}", diode, f"E1{n}", f"E2{n}"),
+        rppd(f"R2{p}", f"E2{p}", "VEE", 2.5, 12.36),
+        rppd(f"R2{n}", f"E2{n}", "VEE", 2.5, 12.36),
+        npn(f"Q3{p}", "XA", f"E2{p}", f"TAIL{tap}"),
+        npn(f"Q3{n}", "XB", f"E2{n}", f"TAIL{tap}"),
+    ]
+
+
+def weight_bank(side):
+    """The N weight sources of one side, with cascodes and switches."""
+    found = []
+    for k in range(BITS):
+        units = 2 ** k
+        drain = f"D{side}{k}"
+        for j, nx in enumerate(weight_devices(k)):
+            emitter = f"EW{side}{k}_{j}"
+            found.append(npn(f"QW{side}{k}_{j}", f"TAIL{side}", "VBIAS", emitter, nx))
+            found.append(rppd(f"RW{side}{k}_{j}", emitter, drain, UNIT_W, UNIT_L / nx))
+        found.append(mos(f"MC{side}{k}", "sg13_hv_nmos", drain, "VCAS", f"W{side}{k}",
+                         CASCODE_W * units, CASCODE_L))
+        found.append(mos(f"MS{side}{k}", "sg13_lv_nmos", f"W{side}{k}", f"S{side}[{k}]", "VEE",
+                         SWITCH_W * units, SWITCH_L))
+    return found
+
+
+def groups():
+    """Instances of zt_pdly_1 in drawing groups."""
+    taps = [
+        Instance("x1", "zt_buf_1.sym", {},
+                 {"A": "A", "AN": "AN", "Y": "TA", "YN": "TAN", "VBIAS": "VBIAS",
+                  "VCC": "VCC", "VEE": "VEE"}),
+        Instance("x2", "zt_buf_1.sym", {},
+                 {"A": "TA", "AN": "TAN", "Y": "TB", "YN": "TBN", "VBIAS": "VBIAS",
+                  "VCC": "VCC", "VEE": "VEE"}),
+        rppd("RLB", "VCC", "TB", 3.0, 1.175),
+        rppd("RLBN", "VCC", "TBN", 3.0, 1.175),
+    ]
+    output = [
+        npn("Q4A", "YN", "VCB", "XA"),
+        npn("Q4B", "Y", "VCB", "XB"),
+        rppd("RB1", "VCC", "VCB", 0.5, 6.89),
+        rppd("RB2", "VCB", "C2A", 0.5, 1.81),
+        rppd("RC1", "VBIAS", "VCAS", *DIVIDER_TOP),
+        rppd("RC2", "VCAS", "VEE", *DIVIDER_LOW),
+    ]
+    return [
+        ("taps", taps),
+        ("interpolator, tap A", front_end("A", "TA", "TAN", "C2A", ("A", "B"))),
+        ("interpolator, tap B", front_end("B", "TB", "TBN", "C2B", ("C", "D"))),
+        ("output and VCAS", output),
+        ("weights, pair A", weight_bank("A")),
+        ("weights, pair B", weight_bank("B")),
+    ]
+
+
+def instances():
+    """Every instance of zt_pdly_1."""
+    return [item for _, members in groups() for item in members]
+
+
+def port_kinds():
+    """Ports of the schematic, selects as buses."""
+    return [("A", "ipin"), ("AN", "ipin"), (f"SA[{BITS - 1}:0]", "ipin"),
+            (f"SB[{BITS - 1}:0]", "ipin"), ("VBIAS", "ipin"), ("Y", "opin"),
+            ("YN", "opin"), ("VCC", "iopin"), ("VEE", "iopin")]
+
+
+def symbol_sides():
+    """Pins of the symbol: left, right, top and bottom."""
+    return ([("A", "in"), ("AN", "in"), (f"SA[{BITS - 1}:0]", "in"), (f"SB[{BITS - 1}:0]", "in")],
+            [("Y", "out"), ("YN", "out")],
+            [("VCC", "inout")],
+            [("VBIAS", "in"), ("VEE", "inout")])
+
+
+# ----------------------------------------------------------------------------
+# SPICE text, for trials before the schematic is drawn
+# ----------------------------------------------------------------------------
+
+SPICE_ORDER = {
+    "sg13g2_pr/rppd.sym": ("P", "M", None),
+    "sg13g2_pr/npn13G2.sym": ("C", "B", "E", "S"),
+    "sg13g2_pr/sg13_hv_nmos.sym": ("D", "G", "S", "B"),
+    "sg13g2_pr/sg13_lv_nmos.sym": ("D", "G", "S", "B"),
+    "zt_buf_1.sym": ("A", "AN", "Y", "YN", "VBIAS", "VCC", "VEE"),
+}
+SPICE_MODEL = {
+    "sg13g2_pr/rppd.sym": "rppd",
+    "sg13g2_pr/npn13G2.sym": "npn13G2",
+    "sg13g2_pr/sg13_hv_nmos.sym": "sg13_hv_nmos",
+    "sg13g2_pr/sg13_lv_nmos.sym": "sg13_lv_nmos",
+    "zt_buf_1.sym": "zt_buf_1",
+}
+
+
+def spice_subckt():
+    lines = [f".subckt {NAME} {' '.join(PORTS)}"]
+    for item in instances():
+        nodes = " ".join(item.pins[pin] if pin else "VEE" for pin in SPICE_ORDER[item.symbol])
+        params = " ".join(f"{key}={value}" for key, value in item.params.items())
+        lines.append(f"X{item.name.lstrip('x')} {nodes} {SPICE_MODEL[item.symbol]} {params}".rstrip())
+    lines.append(".ends")
+    return "\n".join(lines)

@@ -38,7 +38,7 @@ Both install the Python packages they need and create `~/.xschem`. All build out
 
 `make signoff` exports the schematics, draws the layouts, writes the LEFs, extracts the cells with `signoff extract` and characterises them (`benches/characterise.py`), then runs the sign-off. The committed views in `lef/`, `lib/` and `verilog/` must equal the ones just built, which the sign-off checks.
 
-The documents in `doc/` are the cell specification (`spec.rst`), the design review (`design_review.rst`) and the generated reports below, each written by the script named in its first line:
+The documents in `doc/` are the cell specification (`spec.rst`), the design review (`design_review.rst`), the programmable delay's design note (`zt_pdly_1.rst`) and the generated reports below, each written by the script named in its first line:
 
 | Document | Script |
 |---|---|
@@ -46,3 +46,5 @@ The documents in `doc/` are the cell specification (`spec.rst`), the design revi
 | `doc/datasheet.rst` | `python3 benches/datasheet.py` |
 | `doc/ft_density.rst` | `python3 benches/ft_density.py` |
 | `doc/study.rst` | `make study` (`python3 benches/study.py`, plots in `build/study/`) |
+
+Some sources are generated and committed with their generators: `xschem/zt_pdly_1.sch` and `.sym` by `python3 -m zatrim.schematic zt_pdly_1`, `benches/headroom.sp` and `benches/pdly_headroom.sp` by `python3 -m zatrim.headroom`, and `benches/pdly_codes.sp` by `python3 -m zatrim.pdlycodes`. Tests check that each equals its generator's output.
