@@ -230,6 +230,11 @@ The bench works in four steps.
 4. A net is over its limit if any of its wires or arrays carries more than
    its limit. The bench prints each node, the worst margin and over_limit.
 
+A simpler bound, the largest terminal current of a net against the net's
+narrowest wire, was tried first. It flagged every 0.24 µm base stub, which
+carries microamperes, because the same net also carries a resistor current,
+so the bound of step 3 replaced it.
+
 Two parts are left out, and are judged elsewhere. The metal and contacts
 inside the kit's device cells belong to the device: headroom_source holds
 the npn13G2 current per emitter and term_density the rppd current per µm.
@@ -238,8 +243,8 @@ its pin band) carries the current of the row from the block's feeds. It
 waits for the routed block and the rows rail_drop_vee and rail_drop_vbias;
 the wires that leave a rail are judged here.
 
-The first run flagged eleven nets in zt_buf_1 and one in zt_term50_1 at tt,
-125 °C and 5.46 V, where a tail carries 2.8 mA. The resistor feet and heads
+The first run flagged twelve nets of zt_buf_1 at tt, 125 °C and 5.46 V,
+where a tail carries 2.8 mA. The resistor feet and heads
 were as wide as the resistors, 1.2 µm and 2.5 µm of Metal1, and the
 collector pads were as wide as the collector pins, 1.85 µm. The feet, heads
 and collector plates were widened, the follower spines and hops were taken
