@@ -173,20 +173,12 @@ def test_bad_output_fails(text, message):
         buftran.report(text)
 
 
-def test_post_script(tmp_path):
-    script = ROOT / "benches" / "buf_tran_post.py"
-
-    def post():
-        return subprocess.run(["python3", str(script), str(tmp_path)],
-                              capture_output=True, text=True)
-
-    missing = post()
+def test_post_script(run_post):
+    missing = run_post("buf_tran_post.py")
     assert missing.returncode == 1 and "no run log" in missing.stderr
-    (tmp_path / "run.log").write_text(output(end=False))
-    garbled = post()
+    garbled = run_post("buf_tran_post.py", output(end=False))
     assert garbled.returncode == 1 and "truncated" in garbled.stderr
-    (tmp_path / "run.log").write_text(GOOD)
-    good = post()
+    good = run_post("buf_tran_post.py", GOOD)
     assert good.returncode == 0
     assert "delay_rise_ps = 6.000" in good.stdout and "power_mw = 50.440" in good.stdout
 

@@ -167,20 +167,12 @@ def test_bad_output_fails(text, message):
         pdlycodes.report(text)
 
 
-def test_post_script(tmp_path):
-    script = ROOT / "benches" / "pdly_codes_post.py"
-
-    def post():
-        return subprocess.run(["python3", str(script), str(tmp_path)],
-                              capture_output=True, text=True)
-
-    missing = post()
+def test_post_script(run_post):
+    missing = run_post("pdly_codes_post.py")
     assert missing.returncode == 1 and "no run log" in missing.stderr
-    (tmp_path / "run.log").write_text(output(end=False))
-    truncated = post()
+    truncated = run_post("pdly_codes_post.py", output(end=False))
     assert truncated.returncode == 1 and "truncated" in truncated.stderr
-    (tmp_path / "run.log").write_text(GOOD)
-    good = post()
+    good = run_post("pdly_codes_post.py", GOOD)
     assert good.returncode == 0
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", good.stdout))
     assert figures == {"reversals": "0", "step_margin_fs": "250.00",

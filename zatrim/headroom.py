@@ -7,7 +7,7 @@ import pathlib
 import re
 import tomllib
 
-from zatrim import fixture, spice
+from zatrim import fixture, pdly, spice
 
 # ----------------------------------------------------------------------------
 # Rules
@@ -67,22 +67,6 @@ def headroom_grid(path=spice.LIMITS, row="headroom_margin"):
 # Netlist
 # ----------------------------------------------------------------------------
 
-def _cards(text):
-    cards = []
-    for line in text.splitlines():
-        line = line.split(";", 1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not cards:
-                raise HeadroomError("netlist starts with a continuation line")
-            cards[-1] += " " + stripped[1:]
-        else:
-            cards.append(stripped)
-    return [re.sub(r"\s*=\s*", "=", card) for card in cards]
-
-
 def _emitters(text, where):
     try:
         nx = int(text)
@@ -103,7 +87,7 @@ def parse_subcircuit(text, name):
     mos = []
     children = []
     settings = {}
-    for card in _cards(text):
+    for card in spice.cards(text, HeadroomError):
         fields = card.split()
         keyword = fields[0].lower()
 
@@ -495,8 +479,7 @@ def select_level(code, bit, side):
     """0 or 1: whether SA[bit] or SB[bit] is at vlogic for CODE (64: none)."""
     if code == ABSENT:
         return 0
-    on_b = (code >> bit) & 1
-    return on_b if side == "B" else 1 - on_b
+    return pdly.select_level(code, bit, side)
 
 
 def _step_pwl(bit, side):

@@ -46,6 +46,12 @@ PORTS = ("A", "AN", "Y", "YN",
 Instance = collections.namedtuple("Instance", "name symbol params pins")
 
 
+def select_level(code, bit, side):
+    """1 when SA[bit] (side A) or SB[bit] (side B) is at vlogic for CODE, else 0."""
+    towards_b = (code >> bit) & 1
+    return towards_b if side == "B" else 1 - towards_b
+
+
 def weight_devices(k):
     """Nx of each npn13G2 of weight k."""
     units = 2 ** k

@@ -6,11 +6,12 @@ import collections
 import pathlib
 import re
 
-from zatrim import fixture, spice
+from zatrim import fixture, pdly, spice
+from zatrim.pdly import select_level
 
 DELAY       = "zt_pdly_1"
 TAG         = "pdlycodes"
-BITS        = 6
+BITS        = pdly.BITS
 CODES       = tuple(range(1 << BITS))
 EDGES       = ("rise", "fall")
 STEP_LIMIT  = 300.0      # fs, largest step between neighbouring codes
@@ -47,15 +48,8 @@ def _number(text, where):
 # ----------------------------------------------------------------------------
 
 def subckt_ports(text, name=DELAY):
-    """Ports of .subckt NAME in a netlist, continuation lines joined."""
-    cards = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith("+") and cards:
-            cards[-1] += " " + stripped[1:]
-        elif stripped:
-            cards.append(stripped)
-    for card in cards:
+    """Ports of .subckt NAME in a netlist."""
+    for card in spice.cards(text, PdlyCodesError):
         fields = card.split()
         if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
             return tuple(field for field in fields[2:] if "=" not in field)
@@ -67,12 +61,6 @@ def load_ports(path=NETLIST):
     if not path.is_file():
         raise PdlyCodesError(f"no netlist at {path}, run make netlists")
     return subckt_ports(path.read_text())
-
-
-def select_level(code, bit, side):
-    """1 when SA[bit] or SB[bit] is at vlogic for CODE, else 0."""
-    towards_b = (code >> bit) & 1
-    return towards_b if side == "B" else 1 - towards_b
 
 
 def bench_nets(ports):
@@ -164,8 +152,9 @@ xload     y        yn       load_y   load_yn  vbias    vcc      0        {fixtur
 
 {selects}
 
-* The direct Newton iteration fails on these cells at both corners, so it
-* is skipped and gmin stepping starts at once.
+* The direct Newton iteration fails on these cells at both corners, so
+* noopiter goes straight to gmin stepping; the operating point it reaches
+* is the same one.
 .option gmin={GMIN:g} noinit noopiter
 
 .control

@@ -5,6 +5,7 @@
 import math
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import tomllib
@@ -152,6 +153,22 @@ def closed_rows(text, tag, error=SpiceError):
     if rows[-1][1] != ["end"]:
         raise error(f"line {rows[-1][0]}: no '{tag} end', output truncated")
     return rows[:-1]
+
+
+def cards(text, error=SpiceError):
+    """Netlist cards: comments dropped, continuation lines joined, no blanks around '='."""
+    found = []
+    for line in text.splitlines():
+        stripped = line.split(";", 1)[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not found:
+                raise error("netlist starts with a continuation line")
+            found[-1] += " " + stripped[1:]
+        else:
+            found.append(stripped)
+    return [re.sub(r"\s*=\s*", "=", card) for card in found]
 
 
 def named_row(text, tag, names, error=SpiceError):

@@ -16,7 +16,6 @@
 # and nets are matched to the extracted ones by their connections.
 
 import collections
-import re
 
 from zatrim import spice
 
@@ -103,21 +102,6 @@ def net_of(node):
     return node.split("__", 1)[0]
 
 
-def _cards(text):
-    cards = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not cards:
-                raise WiringError("netlist starts with a continuation line")
-            cards[-1] += " " + stripped[1:]
-        else:
-            cards.append(stripped)
-    return [re.sub(r"\s*=\s*", "=", card) for card in cards]
-
-
 def parse_cell(text, name):
     """Ports, device terminals and the other cards of subcircuit NAME."""
     if text is None or not text.strip():
@@ -126,7 +110,7 @@ def parse_cell(text, name):
     terminals = []
     cards = []
     ended = False
-    for card in _cards(text):
+    for card in spice.cards(text, WiringError):
         fields = card.split()
         keyword = fields[0].lower()
         if keyword == ".subckt":
