@@ -9,9 +9,9 @@ export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPATH   := $(CURDIR)
 
-CELLS    := zt_buf_1 zt_bias_1 zt_term50_1
+CELLS    := zt_buf_1 zt_bias_1 zt_term50_1 zt_pdly_1
 
-NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/zt_pdly_1.spice
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
 GDS      := $(CELLS:%=build/gds/%.gds)
 LEFS     := build/lef/zt_cml_site.lef $(CELLS:%=build/lef/%.lef)
 
@@ -51,9 +51,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 gds: $(GDS)
 
-build/gds/%.gds: zatrim/layout/%.py zatrim/layout/template.py
-	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r zatrim/layout/$*.py -rd output=$@
+# The kit's PCell library writes a module of a fixed name into the temp
+# folder, so every KLayout run gets a folder of its own.
+build/gds/%.gds: zatrim/layout/%.py zatrim/layout/template.py zatrim/layout/stages.py
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r zatrim/layout/$*.py -rd output=$@
+
+build/gds/zt_pdly_1.gds: zatrim/pdly.py
 
 lef: $(LEFS)
 
@@ -68,6 +72,13 @@ build/lef/zt_buf_1.lef: build/gds/zt_buf_1.gds zatrim/layout/lef.py
 build/lef/zt_term50_1.lef: build/gds/zt_term50_1.gds zatrim/layout/lef.py
 	$(PYTHON) -m zatrim.layout.lef --gds $< --cell zt_term50_1 \
 	  --pin A=INPUT --pin AN=INPUT --pin VBIAS=INPUT:ANALOG $@
+
+SELECTS  := $(foreach side,A B,$(foreach bit,5 4 3 2 1 0,--pin 'S$(side)[$(bit)]=INPUT'))
+
+build/lef/zt_pdly_1.lef: build/gds/zt_pdly_1.gds zatrim/layout/lef.py
+	$(PYTHON) -m zatrim.layout.lef --gds $< --cell zt_pdly_1 \
+	  --pin A=INPUT --pin AN=INPUT --pin Y=OUTPUT --pin YN=OUTPUT \
+	  $(SELECTS) --pin VBIAS=INPUT:ANALOG $@
 
 build/lef/zt_bias_1.lef: build/gds/zt_bias_1.gds zatrim/layout/lef.py
 	$(PYTHON) -m zatrim.layout.lef --gds $< --cell zt_bias_1 \

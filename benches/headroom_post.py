@@ -32,17 +32,13 @@ def device_lines(results):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    # --delay: the zt_pdly_1 deck, whose MOS tables must be there
-    delay = "--delay" in argv
-    if delay:
-        argv.remove("--delay")
     try:
         text = spice.run_log(argv, headroom.HeadroomError)
         headroom.tables(text)
         results = headroom.judge_output(text, headroom.schematic_cells())
         total = headroom.totals(results)
-        if delay:
-            mos_margin, mos_worst = headroom.mos_totals(headroom.mos_tables(text))
+        # the deck holds zt_pdly_1, so its MOS tables must be there
+        mos_margin, mos_worst = headroom.mos_totals(headroom.mos_tables(text))
     except headroom.HeadroomError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
@@ -58,10 +54,9 @@ def main(argv=None):
         ("vce_min_mv", total["vce_min_mv"], ".2f"),
         ("sources_over", total["sources_over"], "d"),
         ("rail_pushed", total["rail_pushed"], "d"),
+        ("mos_margin_mv", mos_margin, ".2f"),
     ]
-    if delay:
-        print(f"worst MOS margin at {mos_worst}")
-        figures.append(("mos_margin_mv", mos_margin, ".2f"))
+    print(f"worst MOS margin at {mos_worst}")
     spice.print_figures(figures)
     return 0
 

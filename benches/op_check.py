@@ -290,7 +290,9 @@ def main():
 
     try:
         make_netlists()
-        cells = headroom.schematic_cells()
+        # the buffer and its bias cell only; the delay has its own table
+        cells = {name: cell for name, cell in headroom.schematic_cells().items()
+                 if name in headroom.CELLS}
         deck = headroom.bench_deck(cells)
         sweep = {condition: run_condition(corners, cells, deck, condition)
                  for condition in sweep_conditions}

@@ -47,6 +47,10 @@ def check(header, folder, given=None, root=ROOT):
     from zatrim.wiring_layout import CellShapes
 
     cells = drawn_cells(root=root)
+    for name, reason in wiring.NOT_CHAINED.items():
+        if name in cells:
+            print(f"not judged: {name}, {reason}")
+            del cells[name]
     given_text = pathlib.Path(given).read_text() if given else ""
     extracted = {}
     for name in cells:

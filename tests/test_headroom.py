@@ -496,7 +496,7 @@ def test_deck_states_and_sense_sources():
     assert "xdut_h a_h an_h y_h yn_h bias_dut_h vcc_dut_h 0 zt_buf_1" in lines
     assert "xload_l y_l yn_l ly_l lyn_l bias_load_l vcc_l 0 zt_buf_1" in lines
     assert "xrly_h vcc_h ly_h 0 rppd w=3u l=1.175u m=1 b=0" in lines
-    assert ".option gmin=1e-12" in lines
+    assert ".option gmin=1e-12 klu" in lines
     assert sum(line.startswith('echo "headroom begin') for line in lines) == 6
     assert 'echo "headroom begin xbias_l zt_bias_1 1"' in lines
 
@@ -511,13 +511,12 @@ def test_deck_needs_both_cells():
 def test_committed_decks_are_generated(netlists):
     committed = (ROOT / "benches" / "headroom.sp").read_text()
     assert committed == headroom.bench_deck(headroom.schematic_cells())
-    committed = (ROOT / "benches" / "pdly_headroom.sp").read_text()
-    assert committed == headroom.delay_deck(headroom.schematic_cells())
+    assert "xpdly " in committed and 'echo "headmos begin' in committed
 
 
-def test_delay_deck_needs_the_delay():
-    with pytest.raises(HeadroomError, match="needs zt_pdly_1"):
-        headroom.delay_deck({"zt_buf_1": BUFFER, "zt_bias_1": BIAS})
+def test_deck_without_the_delay_has_no_mos_section():
+    text = headroom.bench_deck({"zt_buf_1": BUFFER, "zt_bias_1": BIAS})
+    assert "xpdly" not in text and "headmos" not in text
 
 
 def test_fixture_in_the_configuration():
@@ -680,7 +679,7 @@ def test_off_stack_split_by_hand(netlists, tmp_path):
     includes = "\n".join(f".include {headroom.NETLISTS / f'{cell}.spice'}" for cell in names)
     cells = {name: netlists[name] for name in names}
     deck = (f"* off stack\n{spice.header(corner)}\n.param vlogic={corner['params']['vlogic']}\n"
-            f"{includes}\n{headroom.delay_deck(cells, codes=(0,), steps=False)}")
+            f"{includes}\n{headroom.bench_deck(cells, codes=(0,), steps=False, flat=False)}")
     output = spice.run(deck, tmp_path, "op")
     mos = {(record.label, record.name): record for record in headroom.mos_tables(output)}
     results = headroom.judge_output(output, cells)
@@ -691,7 +690,17 @@ def test_off_stack_split_by_hand(netlists, tmp_path):
     low = rppd_ohms(*size(netlists["zt_pdly_1"], "XRC2"))
     vbias = delay["XQWA0_0"].vb
     vcas = vbias * low / (top + low)
-    cascode, switch = mos[("xpdly_k0_c0", "xmcb5")], mos[("xpdly_k0_c0", "xmsb5")]
+    cascode, switch = mos[("xpdly_k0_c0", "xmcb5_0")], mos[("xpdly_k0_c0", "xmsb5_0")]
     assert cascode.vgs + switch.vds == pytest.approx(vcas, rel=0.01)
     assert 0.2 < switch.vds < vcas
 
+
+
+def test_taps_are_probed_flat_for_the_extracted_netlist():
+    cells = headroom.schematic_cells()
+    flat = headroom.bench_deck(cells, codes=(0,), steps=False)
+    deep = headroom.bench_deck(cells, codes=(0,), steps=False, flat=False)
+    assert "@q.xpdly.x1_xq1a.qnpn13g2[ic]" in flat and "v(xpdly.x1_e1a)" in flat
+    assert "@q.xpdly.x1.xq1a.qnpn13g2[ic]" in deep and "v(xpdly.x1.e1a)" in deep
+    # the delay's own devices are named alike in both
+    assert "@q.xpdly.xqwa0_0.qnpn13g2[ic]" in flat and "@q.xpdly.xqwa0_0.qnpn13g2[ic]" in deep

@@ -131,3 +131,69 @@ def test_garbled_pin_items_fail():
 def test_site_lef():
     text = lef.site_text()
     assert "SITE zt_cml" in text and "SIZE 0.48 BY 30.24 ;" in text
+
+
+def labelled_cell(tmp_path, text, on_pin):
+    cell = CellLayout("probe", 20)
+    cell.boundary()
+    cell.rails()
+    cell.vbias_track()
+    cell.pin("A", "Metal2", Box(2.40, template.PIN_BOTTOM, 2.40 + template.PIN_WIDTH, template.PIN_TOP))
+    cell.rect("Metal2", Box(6.00, 8.00, 7.00, 20.00))
+    x = 3.00 if on_pin else 6.50
+    cell.label("Metal2.text", text, x, 12.00)
+    path = tmp_path / "probe.gds"
+    cell.write(path)
+    return path
+
+
+DIRECTIONS = {"A": ("INPUT", "SIGNAL"), "VBIAS": ("INPUT", "ANALOG")}
+
+
+def test_inner_net_name_is_no_pin(tmp_path):
+    view = lef.abstract(labelled_cell(tmp_path, "EW1", on_pin=False), "probe", DIRECTIONS)
+    assert "EW1" not in view["pins"] and "A" in view["pins"]
+
+
+def test_port_name_off_its_pin_fails(tmp_path):
+    with pytest.raises(lef.LefError, match="no pin shape"):
+        lef.abstract(labelled_cell(tmp_path, "A", on_pin=False), "probe", DIRECTIONS)
+
+
+def test_inner_name_off_metal_fails(tmp_path):
+    cell = CellLayout("probe", 20)
+    cell.boundary()
+    cell.rails()
+    cell.vbias_track()
+    cell.label("Metal2.text", "EW1", 6.50, 12.00)
+    path = tmp_path / "probe.gds"
+    cell.write(path)
+    with pytest.raises(lef.LefError, match="no metal"):
+        lef.abstract(path, "probe", {"VBIAS": ("INPUT", "ANALOG")})
+
+
+# ----------------------------------------------------------------------------
+# Frames
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_framed_part_lands_in_place(mirror):
+    cell = CellLayout("probe", 40)
+    with cell.framed(10.0, mirror=mirror):
+        cell.rect("Metal1", Box(1.0, 2.0, 3.0, 4.0))
+        cell.pin("Y", "Metal2", Box(4.0, 7.2, 5.44, 25.2))
+    box = Box.of(cell.region("Metal1").bbox())
+    expected = (7.0, 2.0, 9.0, 4.0) if mirror else (11.0, 2.0, 13.0, 4.0)
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx(expected)
+    net, metal, pin, shared = cell.pins[0]
+    assert (pin.left, pin.right) == pytest.approx((4.56, 6.0) if mirror else (14.0, 15.44))
+
+
+def test_frames_nest():
+    cell = CellLayout("probe", 40)
+    with cell.framed(10.0, mirror=True):
+        with cell.framed(2.0, mirror=True):
+            cell.rect("Metal1", Box(1.0, 2.0, 3.0, 4.0))
+    box = Box.of(cell.region("Metal1").bbox())
+    # x -> 10 - (2 - x)
+    assert (box.left, box.right) == pytest.approx((9.0, 11.0))

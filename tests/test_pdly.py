@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from zatrim import pdly, schematic
+from zatrim import pdly, schematic, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -26,21 +26,33 @@ def test_weights_are_binary(bit):
     assert sum(devices) == 2 ** bit and max(devices) <= pdly.NX_MAX
 
 
+def value(item, key):
+    return float(item.params[key].replace("e-6", ""))
+
+
 def test_every_unit_sees_the_same_degeneration():
     items = {item.name: item for item in pdly.instances()}
     for side in "AB":
         for bit in range(pdly.BITS):
             for index, nx in enumerate(pdly.weight_devices(bit)):
-                resistor = items[f"RW{side}{bit}_{index}"]
-                length = float(resistor.params["l"].replace("e-6", ""))
-                assert length * nx == pytest.approx(pdly.UNIT_L)
-                assert resistor.params["w"] == items[f"RW{side}0_0"].params["w"]
-            cascode, switch = items[f"MC{side}{bit}"], items[f"MS{side}{bit}"]
-            assert float(cascode.params["w"].replace("e-6", "")) == pytest.approx(
-                pdly.CASCODE_W * 2 ** bit)
-            assert float(switch.params["w"].replace("e-6", "")) == pytest.approx(
-                pdly.SWITCH_W * 2 ** bit)
-            assert switch.pins["G"] == f"S{side}[{bit}]"
+                tag = f"{side}{bit}_{index}"
+                chain = [items[f"RW{tag}_{s}"] for s in range(pdly.segments(nx))]
+                assert sum(value(item, "l") for item in chain) * nx == pytest.approx(pdly.UNIT_L)
+                assert {item.params["w"] for item in chain} == {items["RWA0_0_0"].params["w"]}
+                assert {item.params["l"] for item in chain} == {items["RWA3_0_0"].params["l"]}
+                assert chain[0].pins["P"] == items[f"QW{tag}"].pins["E"]
+                assert chain[-1].pins["M"] == items[f"MC{tag}"].pins["D"]
+                cascode, switch = items[f"MC{tag}"], items[f"MS{tag}"]
+                assert value(cascode, "w") == pytest.approx(pdly.CASCODE_W * nx)
+                assert value(switch, "w") == pytest.approx(pdly.SWITCH_W * nx)
+                assert switch.pins["G"] == f"S{side}[{bit}]"
+                assert switch.pins["D"] == cascode.pins["S"]
+
+
+@pytest.mark.parametrize("width, finger, count", [(60, 5, 12), (7.5, 5, 2), (5, 5, 1),
+                                                  (5.01, 5, 2), (12, 3, 4), (1.5, 3, 1)])
+def test_fingers(width, finger, count):
+    assert pdly.fingers(width, finger) == count
 
 
 def cards(text):
@@ -75,3 +87,44 @@ def test_unconnected_pin_fails():
     broken = item._replace(pins={"C": "A", "B": "B", "E": "C"})
     with pytest.raises(schematic.SchematicError, match="not connected"):
         schematic.schematic_text("probe", [("group", [broken])], [])
+
+
+# ----------------------------------------------------------------------------
+# Emitter count
+# ----------------------------------------------------------------------------
+# The kit recommends at most 4000 npn13G2 emitters on a chip (npn13G2.bR).
+
+BUFFER_EMITTERS = 13     # Q1A, Q1B, QD (2), Q2A, Q2B, Q3A, Q3B, QT (3), Q4A, Q4B
+
+
+def subckt_cards(name):
+    """Instance cards of .subckt NAME in its xschem netlist."""
+    found, inside = [], False
+    for card in spice.cards((ROOT / "build" / "xschem" / f"{name}.spice").read_text()):
+        fields = card.split()
+        if fields[:2] == [".subckt", name]:
+            inside = True
+        elif fields[:1] == [".ends"]:
+            inside = False
+        elif inside and fields[0][0] in "xX":
+            found.append(fields)
+    assert found, f"no instances in {name}"
+    return found
+
+
+def emitters(name):
+    """npn13G2 emitters of NAME, its zt_buf_1 instances counted in."""
+    count = 0
+    for fields in subckt_cards(name):
+        models = [field.lower() for field in fields[1:] if "=" not in field]
+        if "zt_buf_1" in models:
+            count += emitters("zt_buf_1")
+        elif "npn13g2" in models:
+            count += int(next(field for field in fields if field.lower().startswith("nx=")).split("=")[1])
+    return count
+
+
+def test_emitter_count():
+    assert emitters("zt_buf_1") == BUFFER_EMITTERS
+    # two taps, two front ends of eight, the common-base pair and 126 units
+    assert emitters("zt_pdly_1") == 2 * BUFFER_EMITTERS + 2 * 8 + 2 + 2 * pdly.UNITS == 170

@@ -322,6 +322,13 @@ def test_wrong_cell_fails(tmp_path):
 # cells instantiated plainly. Run on the schematic netlists, which the test
 # target builds, at tt.
 
+def test_a_drawn_cell_outside_the_chain_fails():
+    cells = {name: wiring.Cell(name, (), (), ()) for _, name, _ in wiring.CHAIN}
+    cells["nokit_cell"] = wiring.Cell("nokit_cell", (), (), ())
+    with pytest.raises(WiringError, match="the chain holds"):
+        wiring.deck("* header", cells)
+
+
 def test_sensed_chain_matches_a_plain_run(tmp_path):
     cells = {}
     for _, name, _ in wiring.CHAIN:

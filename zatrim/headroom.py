@@ -148,27 +148,29 @@ def load_subcircuit(path, name):
 # Print lines
 # ----------------------------------------------------------------------------
 
-def _node(net, ports, instance):
+def _node(net, ports, instance, inner="."):
     """Vector for NET inside INSTANCE, or None when it is ground."""
     outer = ports.get(net.upper())
     if outer is None:
-        return f"v({instance}.{net})".lower()
+        return f"v({instance}{inner}{net})".lower()
     if outer.lower() in ("0", "gnd"):
         return None
     return f"v({outer})".lower()
 
 
-def device_vector(instance, device):
+def device_vector(instance, device, inner="."):
     # The kit wraps the VBIC instance Qnpn13G2 in its own subcircuit, so it
     # sits one level below the netlist instance.
-    return f"@q.{instance}.{device.name}.{KIT_INSTANCE}".lower()
+    return f"@q.{instance}{inner}{device.name}.{KIT_INSTANCE}".lower()
 
 
-def control_lines(subcircuit, instance, nets, bias_source, label=None):
+def control_lines(subcircuit, instance, nets, bias_source, label=None, inner="."):
     """ngspice lines that print every device of INSTANCE after an op.
 
     LABEL names the table, for an instance printed once per case; it may
-    hold a control variable such as $code.
+    hold a control variable such as $code. INNER joins the instance to its
+    devices and nets: "_" for a cell flattened into its parent, as in an
+    extracted netlist (x1/n becomes x1_n).
     """
     if len(nets) != len(subcircuit.ports):
         raise HeadroomError(f"{instance}: {len(nets)} nets for "
@@ -186,9 +188,9 @@ def control_lines(subcircuit, instance, nets, bias_source, label=None):
         prefix = f"hr_{stem}_{index}"
         for field, net in (("vc", device.collector), ("vb", device.base),
                            ("ve", device.emitter)):
-            vector = _node(net, ports, instance)
+            vector = _node(net, ports, instance, inner)
             lines.append(f"let {prefix}_{field} = {vector if vector else 0}")
-        vector = device_vector(instance, device)
+        vector = device_vector(instance, device, inner)
         lines.append(f"let {prefix}_ic = {vector}[ic]")
         lines.append(f"let {prefix}_ib = {vector}[ib]")
         row = " ".join(f"$&{prefix}_{field}" for field in ROW_FIELDS)
@@ -377,7 +379,6 @@ SUMMARY_TAG    = "opbench"
 SUMMARY_FIELDS = ("vbias", "swing", "cell", "supply")
 CELLS          = (fixture.BIAS_CELL, fixture.BUFFER)
 DECK           = spice.ROOT / "benches" / "headroom.sp"
-DELAY_DECK     = spice.ROOT / "benches" / "pdly_headroom.sp"
 NETLISTS       = spice.ROOT / "build" / "xschem"
 GENERATOR      = "python3 -m zatrim.headroom"
 
@@ -448,17 +449,18 @@ def state_block(state, cells):
 # ----------------------------------------------------------------------------
 # One zt_pdly_1 on its own bias cell drives a fanout-of-one load. Its select
 # lines are altered through every code and through code 64, which stands for
-# every gate at VEE (VDD absent). Three cases run every code: A high and A
-# low at gmin 1e-12, and A high at 1e-15 for the MOS row, whose stress does
-# not depend on the input state. A transient then steps the code
-# 31, 32, 31, 0, 63, 0 with 50 ps gate edges and again with 5 ns edges, and
-# the MOS row takes the peak of each voltage.
+# every gate at VEE (VDD absent). A high runs every code at gmin 1e-12.
+# A low, and A high at gmin 1e-15, run the codes that put the whole tail on
+# one pair or turn every switch off: each source is on in one of the first
+# two and off in the other, so every device meets its extremes there. A
+# transient then steps the code 31, 32, 31, 0, 63, 0 with 50 ps gate edges
+# and again with 5 ns edges, and the MOS row takes the peak of each voltage.
 
 DELAY       = "zt_pdly_1"
 MOS_TAG     = "headmos"
-CASES       = (("h", "{vdd}", "{vdd-0.3}", GMIN), ("l", "{vdd-0.3}", "{vdd}", GMIN),
-               ("h", "{vdd}", "{vdd-0.3}", GMIN_LOW))
 ABSENT      = 64
+EXTREMES    = (0, 63, ABSENT)
+CASES       = (("h", GMIN, None), ("l", GMIN, EXTREMES), ("h", GMIN_LOW, EXTREMES))
 STEP_CODES  = (31, 32, 31, 0, 63, 0)
 STEP_EDGES  = ((50e-12, 3e-9), (5e-9, 25e-9))   # gate edge, time per code
 
@@ -521,11 +523,13 @@ def mos_lines(subcircuit, instance, ports, label, peak=False):
     return "\n".join(lines)
 
 
-def delay_block(cells, codes=None, steps=True):
+def delay_block(cells, codes=None, steps=True, flat=True):
     """Circuit and control lines of the programmable delay section.
 
     CODES (every code and the absent VDD by default) and STEPS narrow the
-    section for tests.
+    section for tests. FLAT names the devices and nets of the taps x1 and
+    x2 as the extracted netlist holds them; without it, as the schematic's
+    hierarchy does.
     """
     codes = list(range(ABSENT + 1)) if codes is None else list(codes)
     bias, buffer, delay = cells[fixture.BIAS_CELL], cells[fixture.BUFFER], cells[DELAY]
@@ -570,12 +574,15 @@ def delay_block(cells, codes=None, steps=True):
         levels = " ".join(str(select_level(code, bit, side)) for code in range(ABSENT + 1))
         controls.append(f"compose hs_{side.lower()}{bit} values {levels}")
     controls.append("let hr_vlogic = hp_vlogic")
-    for number, (state, high, low, gmin) in enumerate(CASES):
+    for number, (state, gmin, only) in enumerate(CASES):
         tag = f"k{number}"
+        chosen = [code for code in codes if only is None or code in only]
+        if not chosen:
+            continue
         controls.append(f"alter va_p dc = {'$&hp_high' if state == 'h' else '$&hp_low'}")
         controls.append(f"alter van_p dc = {'$&hp_low' if state == 'h' else '$&hp_high'}")
         controls.append(f"option gmin={gmin:g}")
-        controls.append(f"foreach code {' '.join(str(code) for code in codes)}")
+        controls.append(f"foreach code {' '.join(str(code) for code in chosen)}")
         for port, bit, side in selects:
             name = f"{side.lower()}{bit}"
             controls.append(f"  let hr_level = hr_vlogic * hs_{name}[$code]")
@@ -586,7 +593,8 @@ def delay_block(cells, codes=None, steps=True):
         controls.append(control_lines(delay, "xpdly", nodes, "vbias_pdly", label))
         for instance, cell, outer in children:
             controls.append(control_lines(cell, instance, outer, "vbias_pdly",
-                                          f"xpdly_{tag}_{instance.split('.')[-1]}_c$code"))
+                                          f"xpdly_{tag}_{instance.split('.')[-1]}_c$code",
+                                          inner="_" if flat else "."))
         controls.append(mos_lines(delay, "xpdly", ports, label))
         # every op leaves a plot, and hundreds of them slow ngspice down
         controls.append("  destroy all")
@@ -618,25 +626,21 @@ def params_lines():
             ".csparam hp_low = {vdd-0.3}"]
 
 
-def bench_deck(cells):
-    """The headroom deck over CELLS, a dict of cell name to subcircuit."""
+def bench_deck(cells, **narrow):
+    """The headroom deck over CELLS, a dict of cell name to subcircuit.
+
+    With zt_pdly_1 in CELLS its section over every code follows the
+    buffer's input states; NARROW goes to delay_block.
+    """
     missing = [name for name in CELLS if name not in cells]
     if missing:
         raise HeadroomError(f"the headroom deck needs {', '.join(missing)}")
     blocks = [state_block(state, cells) for state in STATES]
+    if DELAY in cells:
+        blocks.append(delay_block(cells, **narrow))
     circuit = "\n\n".join(block[0] for block in blocks)
     controls = "\n".join(["op"] + [block[1] for block in blocks])
-    return _deck("headroom  operating point of every npn13G2 in every drawn cell",
-                 circuit, controls)
-
-
-def delay_deck(cells, **narrow):
-    """The headroom deck of zt_pdly_1 over every code; NARROW goes to delay_block."""
-    missing = [name for name in CELLS + (DELAY,) if name not in cells]
-    if missing:
-        raise HeadroomError(f"the delay's headroom deck needs {', '.join(missing)}")
-    circuit, controls = delay_block(cells, **narrow)
-    return _deck("pdly_headroom  npn13G2 and MOS operating points of zt_pdly_1 over every code",
+    return _deck("headroom  npn13G2 and MOS operating points of every drawn cell",
                  circuit, controls)
 
 
@@ -646,7 +650,8 @@ def _deck(title, circuit, controls):
 
 {circuit}
 
-.option gmin={GMIN:g}
+* KLU solves the extracted netlists about six times faster than SPARSE
+.option gmin={GMIN:g} klu
 
 .control
 version -s
@@ -769,17 +774,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the headroom decks.")
     parser.add_argument("--netlists", default=str(NETLISTS))
     parser.add_argument("--deck", default=str(DECK))
-    parser.add_argument("--delay-deck", default=str(DELAY_DECK))
     args = parser.parse_args(argv)
     try:
-        cells = schematic_cells(args.netlists)
-        text = bench_deck(cells)
-        delay_text = delay_deck(cells)
+        text = bench_deck(schematic_cells(args.netlists))
     except HeadroomError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
     pathlib.Path(args.deck).write_text(text)
-    pathlib.Path(args.delay_deck).write_text(delay_text)
     return 0
 
 

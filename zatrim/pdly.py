@@ -22,21 +22,24 @@ UNITS = 2 ** BITS - 1
 # ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
-# A unit emitter runs the tail of zt_buf_1 (2.4 mA at tt) over 63. All
-# degeneration resistors are 1.0 um wide, so the weights' ratios do not
-# depend on the rppd width delta; a device of Nx emitters has 1/Nx of the
-# unit length. The MOS widths scale with the weight.
+# A unit emitter runs the tail of zt_buf_1 (2.4 mA at tt) over 63. Every
+# weight resistor is a chain of equal rppd segments, 1.0 um wide, one segment
+# for eight emitters: a device of Nx emitters has 8/Nx segments in series, so
+# the end resistance scales with the weight as the body does. Each source
+# device has its own cascode and switch, their widths in proportion to Nx.
 
-NX_MAX       = 8
-UNIT_W       = 1.0          # um, rppd width of every weight resistor
-UNIT_L       = 145.0        # um, rppd length for one emitter
-CASCODE_W    = 7.5          # um per unit emitter, sg13_hv_nmos
-CASCODE_L    = 0.45
-SWITCH_W     = 1.5          # um per unit emitter, sg13_lv_nmos
-SWITCH_L     = 0.13
-FINGER_W     = 10.0         # um, largest finger width
-DIVIDER_TOP  = (0.5, 100.0)  # rppd w, l of VBIAS to VCAS
-DIVIDER_LOW  = (0.5, 90.0)   # rppd w, l of VCAS to VEE
+NX_MAX         = 8
+UNIT_W         = 1.0          # um, rppd width of every weight segment
+UNIT_L         = 145.0        # um, rppd length for one emitter
+SEGMENT_L      = UNIT_L / NX_MAX
+CASCODE_W      = 7.5          # um per unit emitter, sg13_hv_nmos
+CASCODE_L      = 0.45
+CASCODE_FINGER = 5.0          # um, largest finger
+SWITCH_W       = 1.5          # um per unit emitter, sg13_lv_nmos
+SWITCH_L       = 0.13
+SWITCH_FINGER  = 3.0          # um, largest finger
+DIVIDER_TOP    = (0.5, 100.0)  # rppd w, l of VBIAS to VCAS
+DIVIDER_LOW    = (0.5, 90.0)   # rppd w, l of VCAS to VEE
 
 PORTS = ("A", "AN", "Y", "YN",
          *[f"SA[{k}]" for k in reversed(range(BITS))],
@@ -75,10 +78,15 @@ def npn(name, c, b, e, nx=1):
                     {"C": c, "B": b, "E": e, "S": "VEE"})
 
 
-def mos(name, kind, d, g, s, w, l):
-    fingers = max(1, int(-(-w // FINGER_W)))
+def fingers(w, finger):
+    """Gate fingers of a device W um wide with fingers of at most FINGER um."""
+    return max(1, int(-(-round(w, 6) // finger)))
+
+
+def mos(name, kind, d, g, s, w, l, finger):
+    count = fingers(w, finger)
     return Instance(name, f"sg13g2_pr/{kind}.sym",
-                    {"w": _fmt(round(w, 4)), "l": _fmt(l), "ng": str(fingers), "m": "1"},
+                    {"w": _fmt(round(w, 4)), "l": _fmt(l), "ng": str(count), "m": "1"},
                     {"D": d, "G": g, "S": s, "B": "VEE"})
 
 
@@ -100,20 +108,25 @@ def front_end(tap, positive, negative, diode, ends):
     ]
 
 
+def segments(nx):
+    """rppd segments in series under a source of NX emitters."""
+    return NX_MAX // nx
+
+
 def weight_bank(side):
-    """The N weight sources of one side, with cascodes and switches."""
+    """The N weight sources of one side, each with its cascode and switch."""
     found = []
     for k in range(BITS):
-        units = 2 ** k
-        drain = f"D{side}{k}"
         for j, nx in enumerate(weight_devices(k)):
-            emitter = f"EW{side}{k}_{j}"
-            found.append(npn(f"QW{side}{k}_{j}", f"TAIL{side}", "VBIAS", emitter, nx))
-            found.append(rppd(f"RW{side}{k}_{j}", emitter, drain, UNIT_W, UNIT_L / nx))
-        found.append(mos(f"MC{side}{k}", "sg13_hv_nmos", drain, "VCAS", f"W{side}{k}",
-                         CASCODE_W * units, CASCODE_L))
-        found.append(mos(f"MS{side}{k}", "sg13_lv_nmos", f"W{side}{k}", f"S{side}[{k}]", "VEE",
-                         SWITCH_W * units, SWITCH_L))
+            tag = f"{side}{k}_{j}"
+            found.append(npn(f"QW{tag}", f"TAIL{side}", "VBIAS", f"EW{tag}", nx))
+            chain = [f"EW{tag}"] + [f"EW{tag}_{s}" for s in range(1, segments(nx))] + [f"D{tag}"]
+            for s in range(segments(nx)):
+                found.append(rppd(f"RW{tag}_{s}", chain[s], chain[s + 1], UNIT_W, SEGMENT_L))
+            found.append(mos(f"MC{tag}", "sg13_hv_nmos", f"D{tag}", "VCAS", f"W{tag}",
+                             CASCODE_W * nx, CASCODE_L, CASCODE_FINGER))
+            found.append(mos(f"MS{tag}", "sg13_lv_nmos", f"W{tag}", f"S{side}[{k}]", "VEE",
+                             SWITCH_W * nx, SWITCH_L, SWITCH_FINGER))
     return found
 
 
@@ -133,7 +146,7 @@ def groups():
         npn("Q4A", "YN", "VCB", "XA"),
         npn("Q4B", "Y", "VCB", "XB"),
         rppd("RB1", "VCC", "VCB", 0.5, 6.89),
-        rppd("RB2", "VCB", "C2A", 0.5, 1.81),
+        rppd("RB2", "VCB", "C2B", 0.5, 1.81),
         rppd("RC1", "VBIAS", "VCAS", *DIVIDER_TOP),
         rppd("RC2", "VCAS", "VEE", *DIVIDER_LOW),
     ]

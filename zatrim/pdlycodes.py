@@ -154,8 +154,9 @@ xload     y        yn       load_y   load_yn  vbias    vcc      0        {fixtur
 
 * The direct Newton iteration fails on these cells at both corners, so
 * noopiter goes straight to gmin stepping; the operating point it reaches
-* is the same one.
-.option gmin={GMIN:g} noinit noopiter
+* is the same one. KLU solves the extracted netlists about six times
+* faster than SPARSE.
+.option gmin={GMIN:g} noinit noopiter klu
 
 .control
 set width=200

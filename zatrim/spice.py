@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import tomllib
 
@@ -84,7 +83,10 @@ def run(deck, folder, name="run"):
     """Write DECK into FOLDER, run ngspice there on one thread, return stdout."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    # ngspice sets its own OpenMP thread count, so OMP_NUM_THREADS alone
+    # leaves a second busy thread in every run
+    init = (kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
 

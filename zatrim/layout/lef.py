@@ -86,7 +86,12 @@ def abstract(gds, name, directions):
             point = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
             shapes = pin_region.interacting(point)
             if shapes.is_empty():
-                raise LefError(f"label {text} on {metal} lies on no pin shape")
+                # a name on an inner net, off every pin shape, is no port
+                if text in directions or text in SUPPLIES:
+                    raise LefError(f"label {text} on {metal} lies on no pin shape")
+                if (metal_region & point).is_empty():
+                    raise LefError(f"label {text} on {metal} lies on no metal")
+                continue
             if not (shapes - metal_region).is_empty():
                 raise LefError(f"pin {text} on {metal} is not covered by drawn metal")
             pins.setdefault(text, {}).setdefault(metal, db.Region())

@@ -2,6 +2,7 @@
 # template.py  Row template and drawing helpers for zatrim cells
 # ============================================================================
 
+import contextlib
 import math
 
 import klayout.db as db
@@ -50,6 +51,7 @@ LAYERS = {
     "Metal2.pin":  (10, 2),
     "Metal2.text": (10, 25),
     "pSD":         (14, 0),
+    "ThickGateOx": (44, 0),
     "Via1":        (19, 0),
     "Via2":        (29, 0),
     "Metal3":      (30, 0),
@@ -120,13 +122,13 @@ class Box:
 
 
 class Device:
-    """A placed kit PCell and its terminals in cell coordinates."""
+    """A placed kit PCell and its terminals in the frame it was placed in."""
 
-    def __init__(self, name, instance, terminals):
+    def __init__(self, name, instance, terminals, bbox):
         self.name = name
         self.instance = instance
         self.terminals = terminals
-        self.bbox = Box.of(instance.bbox())
+        self.bbox = bbox
 
     def __getitem__(self, terminal):
         return self.terminals[terminal]
@@ -146,17 +148,41 @@ class CellLayout:
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
         self.devices = {}
         self.pins = []
+        self.frame = db.Trans()
+
+    # ------------------------------------------------------------------------
+    # Frames
+    # ------------------------------------------------------------------------
+    # A part drawn inside framed() is given in its own coordinates, and every
+    # shape, device and label is moved, and mirrored in x if asked, into the
+    # cell. Device terminals stay in the part's coordinates, so a drawing
+    # helper can be used unchanged at any place and in either mirror.
+
+    @contextlib.contextmanager
+    def framed(self, x, mirror=False):
+        outer = self.frame
+        inner = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, um(x), 0)
+        self.frame = outer * inner
+        try:
+            yield
+        finally:
+            self.frame = outer
+
+    def to_cell(self, box):
+        """BOX of the current frame in cell coordinates."""
+        return Box.of(box.dbox().transformed(self.frame))
 
     # ------------------------------------------------------------------------
     # Primitives
     # ------------------------------------------------------------------------
 
     def rect(self, layer, box):
-        self.top.shapes(self.index[layer]).insert(box.dbox())
+        self.top.shapes(self.index[layer]).insert(box.dbox().transformed(self.frame))
         return box
 
     def label(self, layer, text, x, y):
-        self.top.shapes(self.index[layer]).insert(db.Text(text, db.Trans(um(x), um(y))))
+        point = self.frame * db.Point(um(x), um(y))
+        self.top.shapes(self.index[layer]).insert(db.Text(text, db.Trans(point.x, point.y)))
 
     def region(self, layer):
         return db.Region(self.top.begin_shapes_rec(self.index[layer]))
@@ -209,7 +235,7 @@ class CellLayout:
         self.rect(METAL_OF_PIN[metal], box)
         x, y = box.centre
         self.label(TEXT_OF_PIN[metal], net, x, y)
-        self.pins.append((net, metal, box, shared))
+        self.pins.append((net, metal, self.to_cell(box), shared))
         return box
 
     # ------------------------------------------------------------------------
@@ -228,7 +254,7 @@ class CellLayout:
         if cell is None:
             raise RuntimeError(f"SG13_dev has no PCell {pcell}: is KLAYOUT_PATH set?")
         trans = db.Trans(db.Trans.R90 if turn else db.Trans.R0, um(x), um(y))
-        instance = self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        instance = self.top.insert(db.CellInstArray(cell.cell_index(), self.frame * trans))
 
         pins1 = [Box.of(item.shape().bbox().transformed(item.trans()).transformed(trans))
                  for item in cell.begin_shapes_rec(self.index["Metal1.pin"]).each()]
@@ -244,13 +270,76 @@ class CellLayout:
             terminals = {"T": pins1[0]}
         else:
             terminals = {"pins": pins1}
-        device = Device(name, instance, terminals)
+        device = Device(name, instance, terminals, Box.of(cell.bbox().transformed(trans)))
         self.devices[name] = device
         return device
 
     def rppd(self, name, w, l, x, y, turn=False):
         """An rppd of W by L um with no bends."""
         return self.place(name, "rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y, turn=turn)
+
+    def mos(self, name, kind, w, fingers, l, x, y):
+        """An nmos or nmosHV of FINGERS gates, W um in all, its Activ from (x, y).
+
+        The gates are joined by a poly bar above the Activ, contacted to a
+        Metal1 strip (terminal G). The outer and every second stripe are
+        joined by a Metal1 bar below the Activ (terminal S), and the others
+        by a Metal2 bar across the middle (terminal D).
+        """
+        pcell = {"sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmosHV"}[kind]
+        device = self.place(name, pcell, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": fingers}, x, y)
+        cell = self.layout.cell(device.instance.cell_index)
+        trans = db.Trans(um(x), um(y))
+
+        def shapes(layer):
+            region = db.Region(cell.begin_shapes_rec(self.index[layer])).transformed(trans)
+            return sorted((Box.of(box.bbox()) for box in region.merged().each()),
+                          key=lambda b: b.left)
+
+        activ = shapes("Activ")[0]
+        gates = shapes("GatPoly")
+        stripes = shapes("Metal1")
+        sources, drains = stripes[0::2], stripes[1::2]
+
+        # gate bar
+        size, space, end, side = CUTS["Cont"]
+        top = gates[0].top
+        bar = Box(min(gates[0].left, gates[0].centre[0] - 0.20), top,
+                  max(gates[-1].right, gates[-1].centre[0] + 0.20), top + 0.36)
+        self.rect("GatPoly", bar)
+        count = max(1, int((bar.width - 2 * end + space) // (size + space)))
+        span = count * size + (count - 1) * space
+        first = snap(bar.centre[0] - span / 2)
+        y0 = snap(bar.centre[1] - size / 2)
+        for i in range(count):
+            left = round(first + i * (size + space), 4)
+            self.rect("Cont", Box(left, y0, left + size, y0 + size))
+        strip = Box(first - 0.05, top + 0.02, first + span + 0.05, top + 0.36)
+        strip = Box(min(strip.left, strip.right - 0.30), strip.bottom, strip.right, strip.top)
+        self.rect("Metal1", strip)
+
+        # source bar
+        low = Box(sources[0].left, activ.bottom - 0.56, sources[-1].right, activ.bottom - 0.20)
+        self.rect("Metal1", low)
+        for stripe in sources:
+            self.rect("Metal1", Box(stripe.left, low.top - 0.01, stripe.right, activ.bottom + 0.01))
+
+        # drain bar
+        middle = activ.centre[1]
+        for stripe in drains:
+            pad = Box(stripe.centre[0] - 0.13, middle - 0.20, stripe.centre[0] + 0.13, middle + 0.20)
+            self.rect("Metal1", pad)
+            self.rect("Via1", Box(stripe.centre[0] - 0.095, middle - 0.095,
+                                  stripe.centre[0] + 0.095, middle + 0.095))
+        high = Box(drains[0].centre[0] - 0.13, middle - 0.20, drains[-1].centre[0] + 0.13, middle + 0.20)
+        self.rect("Metal2", high)
+
+        if kind == "sg13_hv_nmos":
+            oxide = shapes("ThickGateOx")[0]
+            self.rect("ThickGateOx", oxide.joined(bar.grown(0.3)))
+
+        device.terminals = {"G": strip, "S": low, "D": high, "Activ": activ}
+        return device
 
     def npn(self, name, nx, x, y):
         return self.place(name, "npn13G2", {"Nx": nx}, x, y)
