@@ -3,10 +3,9 @@
 # pdly_steps.py  Code-sweep tables of zt_pdly_1, schematic and extracted
 # ============================================================================
 #
-# Runs the bench pdly_codes with signoff sim at tt and slow, on the
-# schematic and on the extracted netlists, and writes doc/pdly_steps.rst.
-# With --from-signoff the extracted runs are read from the last sign-off run
-# instead of run again.
+# Runs the deck of the bench pdly_codes at tt and slow on the schematic
+# netlists, takes the extracted runs from signoff sim (or, with
+# --from-signoff, from the last sign-off run), and writes doc/pdly_steps.rst.
 
 import argparse
 import pathlib
@@ -24,6 +23,7 @@ CONFIG  = "signoff/zatrim.toml"
 BENCH   = "pdly_codes"
 CORNERS = ("tt", "slow")
 COMMAND = "python3 benches/pdly_steps.py"
+SCHEMATIC_CELLS = ("zt_bias_1", "zt_buf_1", "zt_pdly_1")
 
 
 class StepsError(RuntimeError):
@@ -34,17 +34,29 @@ class StepsError(RuntimeError):
 # Runs
 # ----------------------------------------------------------------------------
 
-def command(corner, schematic):
-    words = ["signoff", "sim", CONFIG, BENCH, "--corner", corner]
-    return words + ["--schematic"] if schematic else words
+def command(corner):
+    return ["signoff", "sim", CONFIG, BENCH, "--corner", corner]
 
 
-def simulate(corner, schematic):
-    result = subprocess.run(command(corner, schematic), cwd=ROOT, capture_output=True, text=True)
+def simulate(corner):
+    """The extracted run of the bench at CORNER, through the sign-off command."""
+    result = subprocess.run(command(corner), cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
-        raise StepsError(f"{' '.join(command(corner, schematic))} failed:\n"
-                         f"{result.stdout}{result.stderr}")
+        raise StepsError(f"{' '.join(command(corner))} failed:\n{result.stdout}{result.stderr}")
     return ROOT / "build" / "signoff" / f"zatrim.sim.{BENCH}" / "spec" / BENCH / corner / "run.log"
+
+
+def schematic(corner):
+    """The deck of the bench at CORNER on the schematic netlists."""
+    settings = spice.corners()[corner]
+    netlists = ROOT / "build" / "xschem"
+    lines = pdlycodes.DECK.read_text().splitlines()
+    params = [f".param {name}={value:g}" for name, value in settings["params"].items()]
+    includes = [f".include {netlists / f'{cell}.spice'}" for cell in SCHEMATIC_CELLS]
+    deck = "\n".join([lines[0], spice.header(settings), *params, *includes, *lines[1:]])
+    folder = ROOT / "build" / "runs" / "pdly_steps" / corner
+    spice.run(deck, folder, "run")
+    return folder / "run.out"
 
 
 def signoff_log(corner):
@@ -145,16 +157,17 @@ def main(argv=None):
     results, sources = [], []
     try:
         for corner in CORNERS:
-            for schematic in (True, False):
-                name = f"{corner} {'schematic' if schematic else 'extracted'}"
-                if not schematic and args.from_signoff:
-                    path = signoff_log(corner)
-                    sources.append(f"signoff run {CONFIG} (pdly_codes at {corner})")
-                else:
-                    path = simulate(corner, schematic)
-                    sources.append(" ".join(command(corner, schematic)))
-                sweep, result = read(path)
-                results.append((name, result))
+            sweep, result = read(schematic(corner))
+            results.append((f"{corner} schematic", result))
+            sources.append(f"benches/pdly_codes.sp on the schematic netlists at {corner}")
+            if args.from_signoff:
+                path = signoff_log(corner)
+                sources.append(f"signoff run {CONFIG}, pdly_codes at {corner}")
+            else:
+                path = simulate(corner)
+                sources.append(" ".join(command(corner)))
+            sweep, result = read(path)
+            results.append((f"{corner} extracted", result))
     except (StepsError, pdlycodes.PdlyCodesError, spice.SpiceError) as error:
         print(f"pdly_steps: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,9 @@ Design Review
 The plan was reviewed before any design work by reviewers who saw only the
 requirements and the plan. Findings 13 to 19 come from two later readings
 of the changed plan and specification, each checked by the shortest run
-that shows it. Each finding below gives the failing case, its
+that shows it. Findings 20 to 26 of the third review are taken up with the
+repairs that they name. Finding 27 comes from the code sweep of the drawn
+zt_pdly_1 on its extracted netlist. Each finding below gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers
 it. Where nothing covers a finding yet, the row names its pending row in
 signoff/pending.
@@ -136,9 +138,10 @@ signoff/pending.
      - moderate
      - The rule is removed; monotonicity and the largest step are judged
        by benches.
-     - The bench pdly_codes: 0 reversals over 64 codes on the zt_pdly_1
-       schematic at tt and slow (*zatrim Programmable Delay*, section 4).
-       The extracted row waits for the layout: pending
+     - The rows pdly_monotonic and pdly_largest_step on the bench
+       pdly_codes, over every code on the extracted zt_pdly_1 at tt and
+       slow (*zatrim Programmable Delay Code Sweep*). The extracted cell
+       reverses at its top codes (finding 27): pending
        zatrim:spec:pdly_monotonic.
    * - 13
      - With a weight switch of zt_pdly_1 off, the npn13G2 above it follows
@@ -148,11 +151,10 @@ signoff/pending.
      - An sg13_hv_nmos cascode above each switch, its gate on VCAS from an
        rppd divider on VBIAS. In the same run the cascode held the switch
        at 0.727 V and took 1.185 V itself.
-     - ``benches/review_cases.py``, case 1. The row pdly_headroom_mos holds
-       every MOS device of the zt_pdly_1 schematic over every code, with VDD
-       absent and through code steps (*zatrim Programmable Delay*, section
-       3). The locked row headroom_mos waits for the layout: pending
-       zatrim:spec:headroom_mos.
+     - ``benches/review_cases.py``, case 1. The locked row headroom_mos
+       holds every MOS device of the extracted zt_pdly_1 over every code,
+       with VDD absent and through code steps (*zatrim Programmable Delay*,
+       section 4).
    * - 14
      - A selector tail on VBIAS below the selector's stack kept 0.108 V of
        VCE and 1.32 mA of 1.6 mA at slow, −40 °C and 4.94 V. At tt, 27 °C
@@ -192,9 +194,8 @@ signoff/pending.
        now w 2.5 µm, l 5.35 µm. With zt_bias_1 its tail keeps 0.717 V at
        slow, −40 °C and 4.94 V.
      - The headroom bench, row headroom_saturation, for zt_buf_1 and
-       zt_bias_1. For the weight bank of zt_pdly_1 (39 µA units) the row
-       pdly_headroom_saturation holds its schematic over every code
-       (*zatrim Programmable Delay*, section 3).
+       zt_bias_1, and over every code for the weight bank of the extracted
+       zt_pdly_1 (*zatrim Programmable Delay*, section 4).
    * - 18
      - The idle pair of the interpolator shows reverse base currents of
        picoamperes whose sign gmin decides, which would fail a correct
@@ -203,15 +204,34 @@ signoff/pending.
      - A reversal counts only above 1 nA out of the base, and every bench
        states its gmin.
      - Tests at 0.9 nA and 1.1 nA in ``tests/test_headroom.py``. The idle
-       pair of zt_pdly_1 is in the row pdly_headroom_reversal at every code,
-       and the MOS row runs at gmin 1e-12 and 1e-15 (*zatrim Programmable
-       Delay*, section 3).
+       pair of zt_pdly_1 is in the row headroom_reversal at every code, and
+       the MOS row runs at gmin 1e-12 and 1e-15 (*zatrim Programmable
+       Delay*, section 4).
    * - 19
      - A thin-oxide cascode conducts above 1.32 V for 13 ps to 0.54 ns after
        a code step, while its drain discharges, which no DC row sees.
      - moderate
      - The cascode is an sg13_hv_nmos (*zatrim Cell Specification*, section
        8.1).
-     - The code-step transient of the row pdly_headroom_mos: codes 31, 32,
-       31, 0, 63, 0 with 50 ps and 5 ns gate edges, at −40 °C and 125 °C
-       (*zatrim Programmable Delay*, section 3).
+     - The code-step transient of the row headroom_mos: codes 31, 32, 31,
+       0, 63, 0 with 50 ps and 5 ns gate edges, at −40 °C and 125 °C, on
+       the extracted zt_pdly_1 (*zatrim Programmable Delay*, section 4).
+   * - 27
+     - The code sweep of the extracted zt_pdly_1 at tt: the steps fall from
+       the bottom codes to the top, and the delay no longer grows over the
+       last codes (*zatrim Programmable Delay Code Sweep*). With a few units
+       left on pair A its switch pair is slow: its common emitter carries
+       the wiring and collector capacitance of the whole weight bank, and
+       its small current cannot move it with the input's common mode as the
+       pair switches, so its late contribution delays the output more than
+       the next unit on pair B. The schematic, without the wiring, stays
+       monotonic.
+     - serious
+     - None in the drawn cell yet. The tail lines were narrowed and spread,
+       which lowered their capacitance but did not restore the top codes.
+       Candidates that change the plan are a few units always on under each
+       pair, so that neither pair runs below them, the tail lines on an
+       upper metal, and a bank that keeps each pair's sources nearer its
+       switch pair. Each needs the fresh review of a changed architecture.
+     - The row pdly_monotonic on the extracted cell at tt and slow: pending
+       zatrim:spec:pdly_monotonic.

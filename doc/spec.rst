@@ -74,20 +74,11 @@ because every device is driven from a low-impedance base.
 
 The sign-off bench headroom runs benches/headroom.sp on the extracted
 netlists. For each input state it holds one zt_bias_1 feeding a zt_buf_1
-under test and a second zt_buf_1 as its fanout-of-one load, and it prints
-every device's VCE, VCB, current per emitter and base-current sign. Its
-results over the grid above are listed below.
-
-=================  ==============================  ===============================
-Figure             Worst value                     Condition and device
-=================  ==============================  ===============================
-margin_mv          125.2 mV                        slow, −40 °C, 4.94 V, the on
-                                                   common-base device of the load
-                                                   buffer
-vce_min_mv         717.5 mV                        slow, −40 °C, 4.94 V, QT of
-                                                   the load buffer
-reversed           0                               every condition
-=================  ==============================  ===============================
+under test and a second zt_buf_1 as its fanout-of-one load, and one
+zt_pdly_1 over every code (*zatrim Programmable Delay*, section 4). It
+prints every npn13G2's VCE, VCB, current per emitter and base-current sign,
+and every MOS device's VGS, VGD and VDS. The figures at each point of the
+grid are in the sign-off run's specification table.
 
 3  Row Template
 ===============
@@ -534,8 +525,8 @@ an emitter wire matter at 5 ps. Magic adds no resistance to the wires that
 reach an npn13G2 terminal, so the wiring at the collector, base and emitter
 of each device is modelled by its capacitance alone.
 
-8  Rules for Cells Not Drawn Yet
-================================
+8  Rules of the Delay and the Selector
+=====================================
 
 8.1  Programmable Delay zt_pdly_1
 ---------------------------------
@@ -550,9 +541,9 @@ depend on VDD, so the stack stays split when VDD is absent. The cascode is a
 thick-oxide device because a thin one conducts above 1.32 V for tens of
 picoseconds while its drain discharges after a code step. N, the unit size
 and the tail current are chosen with the headroom rules over every code at
-−40 °C before the layout.
+−40 °C.
 
-The circuit, its sizing and its schematic runs are given in *zatrim
+The circuit, its sizing, its layout and its runs are given in *zatrim
 Programmable Delay*. The largest step of zt_pdly_1 must be at most 300 fs
 at both corners. This is
 the step whose half-step residual costs at most 0.5 bit of an ideal 8-bit
@@ -647,3 +638,12 @@ The 15 mV drops cost 1.05 % of tail current against 1.4 V of degeneration.
 The headroom rows of section 2 are the locked specification's own, and
 headroom_source and headroom_rail hold the last two rules of its table over
 the same grid. The bias rows are described in section 5.2.
+
+10  Run Time
+============
+
+CI must end within 60 minutes on two cores. The time of each step of
+``.ci/run`` on two cores, and of each sign-off check, is kept in *zatrim CI
+Run Time*, written by ``python3 benches/run_time.py`` from the log of a run
+on a clean clone. The extracted zt_pdly_1 dominates it: every operating
+point of its headroom section and of its code sweep needs gmin stepping.

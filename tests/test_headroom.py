@@ -704,3 +704,12 @@ def test_taps_are_probed_flat_for_the_extracted_netlist():
     assert "@q.xpdly.x1.xq1a.qnpn13g2[ic]" in deep and "v(xpdly.x1.e1a)" in deep
     # the delay's own devices are named alike in both
     assert "@q.xpdly.xqwa0_0.qnpn13g2[ic]" in flat and "@q.xpdly.xqwa0_0.qnpn13g2[ic]" in deep
+
+
+def test_every_operating_point_is_retried():
+    text = headroom.bench_deck(headroom.schematic_cells())
+    runs = [line.strip() for line in text.splitlines() if line.strip() == "op"]
+    checks = [line for line in text.splitlines() if "let hr_ok = 1 + 0 * mean(v(vcc_h))" in line]
+    # one first try and two retries for each op
+    assert len(runs) == len(checks) == 3 * (1 + len(headroom.CASES))
+    assert "let hr_ok = 0" in text

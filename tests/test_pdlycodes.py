@@ -257,7 +257,8 @@ def test_span_is_one_buffer_delay(netlists, tmp_path):
                                           tmp_path / "buffer", corner, netlists))
 
     deck = pdlycodes.bench_deck(pdlycodes.load_ports(netlists[pdlycodes.DELAY]), CHECKED)
-    anchor = "    tran $&pc_step $&pc_stop 0 $&pc_step"
+    # the measures follow the transient and its retries
+    anchor = spice.retried("tran $&pc_step $&pc_stop 0 $&pc_step", "v(y)", "pc_ok", "    ")
     assert deck.count(anchor) == 1
     text = schematic_run(deck.replace(anchor, anchor + MEASURES), tmp_path / "codes",
                          corner, netlists)

@@ -457,6 +457,8 @@ def state_block(state, cells):
 # and again with 5 ns edges, and the MOS row takes the peak of each voltage.
 
 DELAY       = "zt_pdly_1"
+RETRY_FLAG  = "hr_ok"
+RETRY_PROBE = "v(vcc_h)"
 MOS_TAG     = "headmos"
 ABSENT      = 64
 EXTREMES    = (0, 63, ABSENT)
@@ -587,7 +589,7 @@ def delay_block(cells, codes=None, steps=True, flat=True):
             name = f"{side.lower()}{bit}"
             controls.append(f"  let hr_level = hr_vlogic * hs_{name}[$code]")
             controls.append(f"  alter vs{name}_p dc = $&hr_level")
-        controls.append("  op")
+        controls.append(spice.retried("op", RETRY_PROBE, RETRY_FLAG, "  "))
         # $code ends each label, where ngspice reads the variable name up to
         label = f"xpdly_{tag}_c$code"
         controls.append(control_lines(delay, "xpdly", nodes, "vbias_pdly", label))
@@ -639,7 +641,8 @@ def bench_deck(cells, **narrow):
     if DELAY in cells:
         blocks.append(delay_block(cells, **narrow))
     circuit = "\n\n".join(block[0] for block in blocks)
-    controls = "\n".join(["op"] + [block[1] for block in blocks])
+    first = ["setplot const", f"let {RETRY_FLAG} = 0", spice.retried("op", RETRY_PROBE, RETRY_FLAG)]
+    controls = "\n".join(first + [block[1] for block in blocks])
     return _deck("headroom  npn13G2 and MOS operating points of every drawn cell",
                  circuit, controls)
 
@@ -650,7 +653,8 @@ def _deck(title, circuit, controls):
 
 {circuit}
 
-* KLU solves the extracted netlists about six times faster than SPARSE
+* KLU solves the extracted netlists several times faster than SPARSE; an
+* operating point that it fails is run again with a stricter pivot.
 .option gmin={GMIN:g} klu
 
 .control

@@ -154,12 +154,15 @@ xload     y        yn       load_y   load_yn  vbias    vcc      0        {fixtur
 
 * The direct Newton iteration fails on these cells at both corners, so
 * noopiter goes straight to gmin stepping; the operating point it reaches
-* is the same one. KLU solves the extracted netlists about six times
-* faster than SPARSE.
+* is the same one. KLU solves the extracted netlists several times faster
+* than SPARSE; a run whose operating point it fails is run again with a
+* stricter pivot.
 .option gmin={GMIN:g} noinit noopiter klu
 
 .control
 set width=200
+setplot const
+let pc_ok = 0
 
 * ----------------------------------------------------------------------------
 * Code sweep
@@ -200,7 +203,7 @@ foreach code {code_list}
     let last  = pc_vdd - {SWING / 2:g} * (1 - $sense)
     alter @vdrive_a[pulse]  = [ $&first $&last $&pc_start $&pc_ramp $&pc_ramp 1n 2n ]
     alter @vdrive_an[pulse] = [ $&last $&first $&pc_start $&pc_ramp $&pc_ramp 1n 2n ]
-    tran $&pc_step $&pc_stop 0 $&pc_step
+{spice.retried("tran $&pc_step $&pc_stop 0 $&pc_step", "v(y)", "pc_ok", "    ")}
 
     * crossings between time points k and k + 1, +1 rising and -1 falling
     * 1 - abs(ci) keeps each quotient finite where no crossing lies, and

@@ -80,7 +80,11 @@ def kit_root():
 
 
 def run(deck, folder, name="run"):
-    """Write DECK into FOLDER, run ngspice there on one thread, return stdout."""
+    """Write DECK into FOLDER, run ngspice there on one thread, return its output.
+
+    Standard output and standard error are kept in one stream, in order, so
+    that an error can be placed inside or outside a retried analysis.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice sets its own OpenMP thread count, so OMP_NUM_THREADS alone
@@ -92,16 +96,15 @@ def run(deck, folder, name="run"):
 
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(
-        ["ngspice", "-b", deck_path.name],
-        cwd=folder, env=environment, capture_output=True, text=True,
+        ["stdbuf", "-oL", "-eL", "ngspice", "-b", deck_path.name],
+        cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
     )
-    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.out").write_text(result.stdout)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}")
-    for line in (result.stdout + result.stderr).splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal error" in lowered:
-            raise SpiceError(f"{deck_path}: {line.strip()}")
+    errors = unretried_errors(result.stdout)
+    if errors:
+        raise SpiceError(f"{deck_path}: {errors[0]}")
     return result.stdout
 
 
@@ -182,3 +185,82 @@ def named_row(text, tag, names, error=SpiceError):
     if len(fields) != len(names):
         raise error(f"line {line}: expected {len(names)} fields, found {len(fields)}")
     return {name: number(field, f"line {line}", error) for name, field in zip(names, fields)}
+
+
+# ----------------------------------------------------------------------------
+# Retried analyses
+# ----------------------------------------------------------------------------
+# KLU fails an operating point of the extracted zt_pdly_1 now and then that
+# another pivot threshold reaches. A failed analysis leaves its vectors
+# empty, so FLAG, 0 in the const plot, only becomes 1 in a plot that holds
+# PROBE; otherwise the analysis is run again with a stricter pivot, and at
+# last with more iterations. The defaults are set back after a retry.
+
+RETRIES = ("pivrel=1e-1", "pivrel=1e-2 itl1=1000")
+DEFAULTS = "pivrel=1e-3 itl1=100"
+RETRY_TAG = "spiceretry"
+
+
+def retried(analysis, probe, flag, indent=""):
+    """ngspice control lines that run ANALYSIS, and run it again if PROBE is empty.
+
+    The lines are marked, so that the errors of a failed try can be told
+    from those elsewhere (unretried_errors).
+    """
+    # let sets an existing vector wherever it stands, so the flag of an
+    # earlier analysis is cleared first
+    lines = [f'echo "{RETRY_TAG} begin {flag}"', f"let {flag} = 0", analysis,
+             f"let {flag} = 1 + 0 * mean({probe})"]
+    depth = 0
+    for options in RETRIES:
+        pad = "  " * depth
+        lines += [f"{pad}if {flag} = 0",
+                  f"{pad}  destroy $curplot",
+                  f"{pad}  option {options}",
+                  f"{pad}  {analysis}",
+                  f"{pad}  let {flag} = 1 + 0 * mean({probe})"]
+        depth += 1
+    for level in reversed(range(depth)):
+        pad = "  " * level
+        if level == 0:
+            lines.append(f"  option {DEFAULTS}")
+        lines.append(f"{pad}end")
+    lines.append(f'echo "{RETRY_TAG} end {flag} $&{flag}"')
+    return "\n".join(indent + line for line in lines)
+
+
+def _is_error(line):
+    lowered = line.strip().lower()
+    return lowered.startswith("error") or "fatal error" in lowered
+
+
+def unretried_errors(text):
+    """Error lines of ngspice output that no successful retry covers.
+
+    An error between the begin and end marks of a retried analysis is a
+    failed try when the analysis ended with its flag at 1; any other error,
+    and a retried analysis that never ended, counts.
+    """
+    found, block = [], None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [RETRY_TAG, "begin"]:
+            if block is not None:
+                found.append(f"retried analysis {block[0]} not closed")
+            block = (fields[2] if len(fields) > 2 else "?", [])
+        elif fields[:2] == [RETRY_TAG, "end"] and block is not None:
+            try:
+                reached = len(fields) == 4 and float(fields[3]) == 1
+            except ValueError:
+                reached = False
+            if not reached:
+                found.extend(block[1] or [f"retried analysis {block[0]} failed every try"])
+            block = None
+        elif _is_error(line):
+            if block is None:
+                found.append(line.strip())
+            else:
+                block[1].append(line.strip())
+    if block is not None:
+        found.append(f"retried analysis {block[0]} not closed, output cut off")
+    return found

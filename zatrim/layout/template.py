@@ -419,5 +419,12 @@ class CellLayout:
                            self.width - TAP_WIDTH, TAP_WIDTH / 2)
         return band, left, right
 
+    def template(self, column_top=27.40):
+        """Boundary, rails, VBIAS track and guard ring of the row template."""
+        self.boundary()
+        self.rails()
+        self.vbias_track()
+        self.guard_ring(column_top)
+
     def write(self, path):
         self.layout.write(str(path))

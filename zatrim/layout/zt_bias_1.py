@@ -72,10 +72,7 @@ def draw(output):
     # Template
     # ------------------------------------------------------------------------
 
-    cell.boundary()
-    cell.rails()
-    cell.vbias_track()
-    cell.guard_ring(column_top=27.40)
+    cell.template()
 
     # ------------------------------------------------------------------------
     # VCC: resistor heads

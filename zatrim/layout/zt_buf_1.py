@@ -18,10 +18,7 @@ SITES = 119
 def draw(output):
     cell = CellLayout("zt_buf_1", SITES)
     stages.buffer(cell)
-    cell.boundary()
-    cell.rails()
-    cell.vbias_track()
-    cell.guard_ring(column_top=27.40)
+    cell.template()
     cell.write(output)
     return cell
 

@@ -126,11 +126,6 @@ def weight_column(cell, tag, tail):
     for (_, out), (into, _) in zip(heads, heads[1:]):
         cell.stub("Metal1", out.left - 0.10, into.bottom, out.right + 0.10, out.top)
 
-    # The sources of one weight are alike, so LVS could pair them either
-    # way; a name on each emitter net pins the pairing, and with it the
-    # names of the extracted devices that the benches probe.
-    cell.label("Metal2.text", f"EW{tag}", *emitter.centre)
-
     # emitter to the first segment
     first = heads[0][0]
     track = TRACK_R1 if odd else TRACK_L1
@@ -180,6 +175,11 @@ def weight_column(cell, tag, tail):
     drain = switch["D"]
     cell.stub("Metal2", link.left, link.bottom, link.right, drain.top)
     cell.stub("Metal2", link.left, drain.bottom, drain.left + 0.10, drain.top)
+
+    # The sources of one weight are alike, so LVS could pair them either
+    # way. Names on the emitter and the two drain nets pin the pairing, and
+    # with it the names in the extracted netlist that the benches probe.
+    cell.label("Metal2.text", f"EW{tag}", *emitter.centre)
     cell.label("Metal2.text", f"D{tag}", *cascode["D"].centre)
     cell.label("Metal2.text", f"W{tag}", link.centre[0], drain.centre[1])
 
@@ -330,11 +330,7 @@ def draw(output):
         cell.pin(port, "Metal2", Box(left, PIN_BOTTOM, right, PIN_TOP))
         cell.via23(Box(left, low, right, high))
 
-    # template
-    cell.boundary()
-    cell.rails()
-    cell.vbias_track()
-    cell.guard_ring(column_top=27.40)
+    cell.template()
     cell.write(output)
     return cell
 

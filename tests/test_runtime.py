@@ -1,0 +1,53 @@
+# ============================================================================
+# test_runtime.py  CI run time table
+# ============================================================================
+
+import importlib.util
+import json
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("run_time", ROOT / "benches" / "run_time.py")
+run_time = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run_time)
+
+LOG = """make test output
+time: make test 61
+time: make all 300
+time: signoff run signoff/zatrim.toml 1500
+time: total 1890
+"""
+
+
+def test_steps_and_checks_are_read():
+    found = run_time.steps(LOG)
+    assert found["make all"] == 300 and found["total"] == 1890
+    report = json.dumps({"checks": {"spec": {"seconds": 1200.4}, "drc": {"seconds": 30.0},
+                                    "lock": {"status": "n/a"}}})
+    text = run_time.document(found, run_time.checks(report), 2)
+    lines = text.splitlines()
+    # the slowest check first, in both orders of the report
+    assert lines.index(next(l for l in lines if l.startswith("spec "))) < \
+        lines.index(next(l for l in lines if l.startswith("drc ")))
+    report = json.dumps({"checks": {"drc": {"seconds": 30.0}, "spec": {"seconds": 1200.4}}})
+    lines = run_time.document(found, run_time.checks(report), 2).splitlines()
+    assert lines.index(next(l for l in lines if l.startswith("spec "))) < \
+        lines.index(next(l for l in lines if l.startswith("drc ")))
+    assert any(line.startswith("whole run") and line.endswith("1890") for line in lines)
+
+
+def test_unfinished_run_fails():
+    with pytest.raises(run_time.RunTimeError, match="did not finish"):
+        run_time.steps(LOG.replace("time: total 1890\n", ""))
+
+
+def test_step_timed_twice_fails():
+    with pytest.raises(run_time.RunTimeError, match="twice"):
+        run_time.steps(LOG + "time: make all 12\n")
+
+
+def test_garbled_report_fails():
+    with pytest.raises(run_time.RunTimeError, match="garbled"):
+        run_time.checks("{not json")
