@@ -258,7 +258,8 @@ def test_span_is_one_buffer_delay(netlists, tmp_path):
 
     deck = pdlycodes.bench_deck(pdlycodes.load_ports(netlists[pdlycodes.DELAY]), CHECKED)
     # the measures follow the transient and its retries
-    anchor = spice.retried("tran $&pc_step $&pc_stop 0 $&pc_step", "v(y)", "pc_ok", "    ")
+    anchor = spice.retried("tran $&pc_step $&pc_stop 0 $&pc_step", spice.finished("pc_stop"),
+                           "pc_ok", "    ")
     assert deck.count(anchor) == 1
     text = schematic_run(deck.replace(anchor, anchor + MEASURES), tmp_path / "codes",
                          corner, netlists)

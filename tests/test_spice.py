@@ -21,7 +21,7 @@ echo "flag $&probe_ok"
 
 
 def deck(probe):
-    return CIRCUIT.format(lines=spice.retried("op", probe, "probe_ok"))
+    return CIRCUIT.format(lines=spice.retried("op", spice.reached(probe), "probe_ok"))
 
 
 def test_a_reached_point_runs_once(tmp_path):
@@ -39,7 +39,8 @@ def test_an_empty_probe_runs_every_retry_and_fails(tmp_path):
 
 
 def test_a_second_analysis_is_retried_after_a_reached_one(tmp_path):
-    lines = spice.retried("op", "v(b)", "probe_ok") + "\n" + spice.retried("op", "v(absent)", "probe_ok")
+    lines = (spice.retried("op", spice.reached("v(b)"), "probe_ok") + "\n"
+             + spice.retried("op", spice.reached("v(absent)"), "probe_ok"))
     with pytest.raises(spice.SpiceError, match="RHS"):
         spice.run(CIRCUIT.format(lines=lines), tmp_path, "retry")
     text = (tmp_path / "retry.out").read_text()
@@ -47,7 +48,7 @@ def test_a_second_analysis_is_retried_after_a_reached_one(tmp_path):
 
 
 def test_defaults_are_set_back():
-    lines = spice.retried("op", "v(b)", "probe_ok").splitlines()
+    lines = spice.retried("op", spice.reached("v(b)"), "probe_ok").splitlines()
     assert lines.count(f"  option {spice.DEFAULTS}") == 1
     assert sum(line.strip() == "end" for line in lines) == len(spice.RETRIES)
     for options in spice.RETRIES:
@@ -74,3 +75,29 @@ def test_errors_outside_a_retry_count():
 def test_an_unclosed_retry_counts():
     text = MARKED.format(flag="1").rsplit("spiceretry end", 1)[0]
     assert spice.unretried_errors(text) == ["retried analysis ok not closed, output cut off"]
+
+
+TRANSIENT = """* transient probe
+vs a 0 pulse(0 1 1n 1n 1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.control
+setplot const
+let probe_ok = 0
+{lines}
+echo "flag $&probe_ok"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("stop, flag", [("20e-9", "1"), ("30e-9", "0")])
+def test_a_transient_counts_once_it_reaches_its_stop(tmp_path, stop, flag):
+    # a run to 20 ns checked against 30 ns stands for one that stopped early
+    lines = spice.retried("tran 0.1n 20n", spice.finished(stop), "probe_ok")
+    text = spice.run(TRANSIENT.format(lines=lines), tmp_path, "transient") if flag == "1" else None
+    if flag == "0":
+        with pytest.raises(spice.SpiceError, match="failed every try"):
+            spice.run(TRANSIENT.format(lines=lines), tmp_path, "transient")
+        text = (tmp_path / "transient.out").read_text()
+    assert f"flag {flag}" in text

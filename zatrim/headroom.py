@@ -589,7 +589,7 @@ def delay_block(cells, codes=None, steps=True, flat=True):
             name = f"{side.lower()}{bit}"
             controls.append(f"  let hr_level = hr_vlogic * hs_{name}[$code]")
             controls.append(f"  alter vs{name}_p dc = $&hr_level")
-        controls.append(spice.retried("op", RETRY_PROBE, RETRY_FLAG, "  "))
+        controls.append(spice.retried("op", spice.reached(RETRY_PROBE), RETRY_FLAG, "  "))
         # $code ends each label, where ngspice reads the variable name up to
         label = f"xpdly_{tag}_c$code"
         controls.append(control_lines(delay, "xpdly", nodes, "vbias_pdly", label))
@@ -618,7 +618,8 @@ def delay_block(cells, codes=None, steps=True, flat=True):
     # bias cell. Gear with 100 times tighter charge and 10 times tighter
     # current tolerances runs at every corner.
     controls.append("option method=gear chgtol=1e-16 abstol=1e-13")
-    controls.append(f"tran 1n {stop:.4g}")
+    controls.append(spice.retried(f"tran 1n {stop:.4g}", spice.finished(f"{stop:.4g}"),
+                                  RETRY_FLAG))
     controls.append(mos_lines(delay, "xpdly", ports, "xpdly_steps", peak=True))
     return "\n".join(lines + params_lines()), "\n".join(controls)
 
@@ -641,7 +642,7 @@ def bench_deck(cells, **narrow):
     if DELAY in cells:
         blocks.append(delay_block(cells, **narrow))
     circuit = "\n\n".join(block[0] for block in blocks)
-    first = ["setplot const", f"let {RETRY_FLAG} = 0", spice.retried("op", RETRY_PROBE, RETRY_FLAG)]
+    first = ["setplot const", f"let {RETRY_FLAG} = 0", spice.retried("op", spice.reached(RETRY_PROBE), RETRY_FLAG)]
     controls = "\n".join(first + [block[1] for block in blocks])
     return _deck("headroom  npn13G2 and MOS operating points of every drawn cell",
                  circuit, controls)

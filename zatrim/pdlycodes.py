@@ -203,7 +203,7 @@ foreach code {code_list}
     let last  = pc_vdd - {SWING / 2:g} * (1 - $sense)
     alter @vdrive_a[pulse]  = [ $&first $&last $&pc_start $&pc_ramp $&pc_ramp 1n 2n ]
     alter @vdrive_an[pulse] = [ $&last $&first $&pc_start $&pc_ramp $&pc_ramp 1n 2n ]
-{spice.retried("tran $&pc_step $&pc_stop 0 $&pc_step", "v(y)", "pc_ok", "    ")}
+{spice.retried("tran $&pc_step $&pc_stop 0 $&pc_step", spice.finished("pc_stop"), "pc_ok", "    ")}
 
     * crossings between time points k and k + 1, +1 rising and -1 falling
     * 1 - abs(ci) keeps each quotient finite where no crossing lies, and

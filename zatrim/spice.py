@@ -192,17 +192,27 @@ def named_row(text, tag, names, error=SpiceError):
 # ----------------------------------------------------------------------------
 # KLU fails an operating point of the extracted zt_pdly_1 now and then that
 # another pivot threshold reaches. A failed analysis leaves its vectors
-# empty, so FLAG, 0 in the const plot, only becomes 1 in a plot that holds
-# PROBE; otherwise the analysis is run again with a stricter pivot, and at
-# last with more iterations. The defaults are set back after a retry.
+# empty, so the CHECK expression cannot be evaluated and FLAG stays 0; the
+# analysis is then run again with a stricter pivot, and at last with more
+# iterations. The defaults are set back after a retry.
 
 RETRIES = ("pivrel=1e-1", "pivrel=1e-2 itl1=1000")
 DEFAULTS = "pivrel=1e-3 itl1=100"
 RETRY_TAG = "spiceretry"
 
 
-def retried(analysis, probe, flag, indent=""):
-    """ngspice control lines that run ANALYSIS, and run it again if PROBE is empty.
+def reached(probe):
+    """A check that holds once PROBE has a value: an operating point was found."""
+    return f"1 + 0 * mean({probe})"
+
+
+def finished(stop):
+    """A check that holds once a transient has come to STOP."""
+    return f"time[length(time) - 1] ge {stop} * 0.999"
+
+
+def retried(analysis, check, flag, indent=""):
+    """ngspice control lines that run ANALYSIS, and run it again until CHECK is 1.
 
     The lines are marked, so that the errors of a failed try can be told
     from those elsewhere (unretried_errors).
@@ -210,7 +220,7 @@ def retried(analysis, probe, flag, indent=""):
     # let sets an existing vector wherever it stands, so the flag of an
     # earlier analysis is cleared first
     lines = [f'echo "{RETRY_TAG} begin {flag}"', f"let {flag} = 0", analysis,
-             f"let {flag} = 1 + 0 * mean({probe})"]
+             f"let {flag} = {check}"]
     depth = 0
     for options in RETRIES:
         pad = "  " * depth
@@ -218,7 +228,7 @@ def retried(analysis, probe, flag, indent=""):
                   f"{pad}  destroy $curplot",
                   f"{pad}  option {options}",
                   f"{pad}  {analysis}",
-                  f"{pad}  let {flag} = 1 + 0 * mean({probe})"]
+                  f"{pad}  let {flag} = {check}"]
         depth += 1
     for level in reversed(range(depth)):
         pad = "  " * level
