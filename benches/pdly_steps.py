@@ -50,7 +50,9 @@ def schematic(corner):
     """The deck of the bench at CORNER on the schematic netlists."""
     settings = spice.corners()[corner]
     netlists = ROOT / "build" / "xschem"
-    lines = pdlycodes.DECK.read_text().splitlines()
+    # SPARSE on the small schematic netlists, where KLU gains little and
+    # failed an operating point at slow
+    lines = pdlycodes.DECK.read_text().replace(" noopiter klu\n", " noopiter\n").splitlines()
     params = [f".param {name}={value:g}" for name, value in settings["params"].items()]
     includes = [f".include {netlists / f'{cell}.spice'}" for cell in SCHEMATIC_CELLS]
     deck = "\n".join([lines[0], spice.header(settings), *params, *includes, *lines[1:]])

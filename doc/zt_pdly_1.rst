@@ -258,8 +258,10 @@ iteration fails on these netlists, so every operating point is reached by
 gmin stepping, and the operating points take most of the run time. KLU
 fails an operating point now and then that SPARSE reaches, at a different
 point in every run and with either pivot threshold that was tried, so
-each analysis is run again with a stricter pivot (pivrel 1e-1), and then
-with more iterations, when its vectors come back empty. A failed try still
+each analysis is run again when its vectors come back empty, or when a
+transient stops short of its end: with a stricter pivot (pivrel 1e-1),
+then with more iterations, and last without source stepping, after which
+ngspice's transient fallback reached points that the other tries failed. A failed try still
 prints ngspice errors, which void a deck bench, so both benches are sign-off
 commands that run their decks through ``benches/deck_run.py``. It refuses
 every error that no successful retry covers.

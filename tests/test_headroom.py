@@ -710,8 +710,9 @@ def test_every_operating_point_is_retried():
     text = headroom.bench_deck(headroom.schematic_cells())
     runs = [line.strip() for line in text.splitlines() if line.strip() == "op"]
     checks = [line for line in text.splitlines() if "let hr_ok = 1 + 0 * mean(v(vcc_h))" in line]
-    # one first try and two retries for each op, and for the code steps
-    assert len(runs) == len(checks) == 3 * (1 + len(headroom.CASES))
+    # a first try and every retry for each op, and for the code steps
+    tries = 1 + len(spice.RETRIES)
+    assert len(runs) == len(checks) == tries * (1 + len(headroom.CASES))
     steps = [line for line in text.splitlines() if line.strip().startswith("tran 1n ")]
-    assert len(steps) == 3 and text.count("let hr_ok = time[length(time) - 1] ge") == 3
+    assert len(steps) == tries and text.count("let hr_ok = time[length(time) - 1] ge") == tries
     assert "let hr_ok = 0" in text

@@ -49,10 +49,11 @@ def test_a_second_analysis_is_retried_after_a_reached_one(tmp_path):
 
 def test_defaults_are_set_back():
     lines = spice.retried("op", spice.reached("v(b)"), "probe_ok").splitlines()
-    assert lines.count(f"  option {spice.DEFAULTS}") == 1
+    for line in spice.DEFAULTS:
+        assert lines.count(f"  {line}") == 1
     assert sum(line.strip() == "end" for line in lines) == len(spice.RETRIES)
     for options in spice.RETRIES:
-        assert f"option {options}" in "\n".join(lines)
+        assert options in "\n".join(lines)
 
 
 MARKED = """spiceretry begin ok

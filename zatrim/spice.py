@@ -193,11 +193,14 @@ def named_row(text, tag, names, error=SpiceError):
 # KLU fails an operating point of the extracted zt_pdly_1 now and then that
 # another pivot threshold reaches. A failed analysis leaves its vectors
 # empty, so the CHECK expression cannot be evaluated and FLAG stays 0; the
-# analysis is then run again with a stricter pivot, and at last with more
-# iterations. The defaults are set back after a retry.
+# analysis is then run again with a stricter pivot, with more iterations,
+# and at last without source stepping. The defaults are set back after a
+# retry.
 
-RETRIES = ("pivrel=1e-1", "pivrel=1e-2 itl1=1000")
-DEFAULTS = "pivrel=1e-3 itl1=100"
+# The last try leaves out source stepping, after which ngspice's transient
+# fallback reached points that the other tries failed.
+RETRIES = ("option pivrel=1e-1", "option pivrel=1e-2 itl1=1000", "optran 1 1 0 100n 10u 0")
+DEFAULTS = ("option pivrel=1e-3 itl1=100", "optran 1 1 1 100n 10u 0")
 RETRY_TAG = "spiceretry"
 
 
@@ -226,14 +229,14 @@ def retried(analysis, check, flag, indent=""):
         pad = "  " * depth
         lines += [f"{pad}if {flag} = 0",
                   f"{pad}  destroy $curplot",
-                  f"{pad}  option {options}",
+                  f"{pad}  {options}",
                   f"{pad}  {analysis}",
                   f"{pad}  let {flag} = {check}"]
         depth += 1
     for level in reversed(range(depth)):
         pad = "  " * level
         if level == 0:
-            lines.append(f"  option {DEFAULTS}")
+            lines.extend(f"  {line}" for line in DEFAULTS)
         lines.append(f"{pad}end")
     lines.append(f'echo "{RETRY_TAG} end {flag} $&{flag}"')
     return "\n".join(indent + line for line in lines)
