@@ -7,9 +7,10 @@ import pytest
 from zatrim import spice
 
 CIRCUIT = """* retry probe
-vs a 0 dc 5
+vs a 0 {source}
 r1 a b 1k
 r2 b 0 1k
+c1 b 0 1p
 .control
 setplot const
 let probe_ok = 0
@@ -21,7 +22,7 @@ echo "flag $&probe_ok"
 
 
 def deck(probe):
-    return CIRCUIT.format(lines=spice.retried("op", spice.reached(probe), "probe_ok"))
+    return CIRCUIT.format(source="dc 5", lines=spice.retried("op", spice.reached(probe), "probe_ok"))
 
 
 def test_a_reached_point_runs_once(tmp_path):
@@ -42,7 +43,7 @@ def test_a_second_analysis_is_retried_after_a_reached_one(tmp_path):
     lines = (spice.retried("op", spice.reached("v(b)"), "probe_ok") + "\n"
              + spice.retried("op", spice.reached("v(absent)"), "probe_ok"))
     with pytest.raises(spice.SpiceError, match="RHS"):
-        spice.run(CIRCUIT.format(lines=lines), tmp_path, "retry")
+        spice.run(CIRCUIT.format(source="dc 5", lines=lines), tmp_path, "retry")
     text = (tmp_path / "retry.out").read_text()
     assert text.count("Doing analysis") == 2 + len(spice.RETRIES)
 
@@ -78,27 +79,15 @@ def test_an_unclosed_retry_counts():
     assert spice.unretried_errors(text) == ["retried analysis ok not closed, output cut off"]
 
 
-TRANSIENT = """* transient probe
-vs a 0 pulse(0 1 1n 1n 1n 5n 10n)
-r1 a b 1k
-c1 b 0 1p
-.control
-setplot const
-let probe_ok = 0
-{lines}
-echo "flag $&probe_ok"
-.endc
-.end
-"""
-
-
 @pytest.mark.parametrize("stop, flag", [("20e-9", "1"), ("30e-9", "0")])
 def test_a_transient_counts_once_it_reaches_its_stop(tmp_path, stop, flag):
     # a run to 20 ns checked against 30 ns stands for one that stopped early
     lines = spice.retried("tran 0.1n 20n", spice.finished(stop), "probe_ok")
-    text = spice.run(TRANSIENT.format(lines=lines), tmp_path, "transient") if flag == "1" else None
-    if flag == "0":
+    text = CIRCUIT.format(source="pulse(0 1 1n 1n 1n 5n 10n)", lines=lines)
+    if flag == "1":
+        output = spice.run(text, tmp_path, "transient")
+    else:
         with pytest.raises(spice.SpiceError, match="failed every try"):
-            spice.run(TRANSIENT.format(lines=lines), tmp_path, "transient")
-        text = (tmp_path / "transient.out").read_text()
-    assert f"flag {flag}" in text
+            spice.run(text, tmp_path, "transient")
+        output = (tmp_path / "transient.out").read_text()
+    assert f"flag {flag}" in output
