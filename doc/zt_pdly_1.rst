@@ -285,6 +285,6 @@ every code, each with the run that made it.
 
 The extracted delay and steps are larger than the schematic's, because the
 extracted wiring adds capacitance at the taps and at the common emitters of
-the switch pairs. The steps are largest at code 0 and fall towards the top
-codes, so the nonlinearity of the extracted cell is larger than on the
-schematic.
+the switch pairs. The steps fall towards the top codes, so the nonlinearity of
+the extracted cell is larger than on the schematic, and at tt the delay no
+longer grows over the last codes (*Design Review*, finding 27).
