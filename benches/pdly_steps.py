@@ -52,7 +52,10 @@ def schematic(corner):
     netlists = ROOT / "build" / "xschem"
     # SPARSE on the small schematic netlists, where KLU gains little and
     # failed an operating point at slow
-    lines = pdlycodes.DECK.read_text().replace(" noopiter klu\n", " noopiter\n").splitlines()
+    text = pdlycodes.DECK.read_text()
+    if " noopiter klu\n" not in text:
+        raise StepsError(f"{pdlycodes.DECK} has no '.option ... noopiter klu' line to run on SPARSE")
+    lines = text.replace(" noopiter klu\n", " noopiter\n").splitlines()
     params = [f".param {name}={value:g}" for name, value in settings["params"].items()]
     includes = [f".include {netlists / f'{cell}.spice'}" for cell in SCHEMATIC_CELLS]
     deck = "\n".join([lines[0], spice.header(settings), *params, *includes, *lines[1:]])

@@ -642,8 +642,48 @@ the same grid. The bias rows are described in section 5.2.
 10  Run Time
 ============
 
-CI must end within 60 minutes on two cores. The time of each step of
-``.ci/run`` on two cores, and of each sign-off check, is kept in *zatrim CI
-Run Time*, written by ``python3 benches/run_time.py`` from the log of a run
-on a clean clone. The extracted zt_pdly_1 dominates it: every operating
-point of its headroom section and of its code sweep needs gmin stepping.
+CI must end within 60 minutes on two cores, and the time of ``.ci/run`` is
+measured on two cores with every change that adds simulation. The extracted
+zt_pdly_1 takes most of it, because every operating point of its headroom
+section and of its code sweep needs gmin stepping.
+
+.. Run-time tables begin: written by python3 benches/run_time.py; do not edit.
+
+The times below are those of one run of ``.ci/run`` on a clean clone
+with an empty HOME, held to 2 cores by taskset. They are wall
+times in seconds.
+
+===============================  ========
+Step                             Time (s)
+===============================  ========
+make test                              33
+make all                               24
+signoff run signoff/zatrim.toml      2084
+whole run                            2145
+===============================  ========
+
+The sign-off command runs its checks side by side, so their times
+overlap and add up to more than the sign-off step. Each check's own
+time is listed below.
+
+========  ========
+Check     Time (s)
+========  ========
+spec          2071
+logic         1280
+abutment       111
+arcs            58
+pex             51
+drc             39
+faults          12
+lvs              6
+liberty          2
+lef              1
+original         0
+rebuilt          0
+lock             0
+routed           0
+goals            0
+========  ========
+
+.. Run-time tables end.

@@ -26,13 +26,13 @@ def test_steps_and_checks_are_read():
     assert found["make all"] == 300 and found["total"] == 1890
     report = json.dumps({"checks": {"spec": {"seconds": 1200.4}, "drc": {"seconds": 30.0},
                                     "lock": {"status": "n/a"}}})
-    text = run_time.document(found, run_time.checks(report), 2)
+    text = run_time.tables(found, run_time.checks(report), 2)
     lines = text.splitlines()
     # the slowest check first, in both orders of the report
     assert lines.index(next(l for l in lines if l.startswith("spec "))) < \
         lines.index(next(l for l in lines if l.startswith("drc ")))
     report = json.dumps({"checks": {"drc": {"seconds": 30.0}, "spec": {"seconds": 1200.4}}})
-    lines = run_time.document(found, run_time.checks(report), 2).splitlines()
+    lines = run_time.tables(found, run_time.checks(report), 2).splitlines()
     assert lines.index(next(l for l in lines if l.startswith("spec "))) < \
         lines.index(next(l for l in lines if l.startswith("drc ")))
     assert any(line.startswith("whole run") and line.endswith("1890") for line in lines)
@@ -51,3 +51,20 @@ def test_step_timed_twice_fails():
 def test_garbled_report_fails():
     with pytest.raises(run_time.RunTimeError, match="garbled"):
         run_time.checks("{not json")
+
+
+def test_tables_replace_what_stands_between_the_marks():
+    document = f"intro\n{run_time.BEGIN}\nold table\n{run_time.END}\nafter\n"
+    text = run_time.spliced(document, f"{run_time.BEGIN}\nnew\n{run_time.END}")
+    assert text == f"intro\n{run_time.BEGIN}\nnew\n{run_time.END}\nafter\n"
+
+
+@pytest.mark.parametrize("document", ["no marks\n", f"{run_time.BEGIN}\n", f"{run_time.BEGIN}\n{run_time.BEGIN}\n{run_time.END}\n"])
+def test_missing_or_doubled_marks_fail(document):
+    with pytest.raises(run_time.RunTimeError, match="mark"):
+        run_time.spliced(document, "block")
+
+
+def test_the_specification_holds_the_marks():
+    text = (ROOT / "doc" / "spec.rst").read_text()
+    assert text.count(run_time.BEGIN) == 1 and text.count(run_time.END) == 1

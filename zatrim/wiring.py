@@ -331,7 +331,8 @@ STATES = ("high", "low")
 GMIN   = 1e-12
 
 # Drawn cells that the chain does not hold yet, with the reason. The bench
-# prints each, and each stands in signoff/pending.
+# prints and drops each before it builds the deck, and each stands in
+# signoff/pending.
 NOT_CHAINED = {
     "zt_pdly_1": "the bench reads no MOS device: Magic extracts each finger of a "
                  "cascode or switch as a device of its own, where the layout has one PCell",
@@ -341,7 +342,6 @@ NOT_CHAINED = {
 def deck(header, cells):
     """The chain of CELLS (name: Cell), every terminal sensed, in both input states."""
     names = [name for _, name, _ in CHAIN]
-    cells = {name: cell for name, cell in cells.items() if name not in NOT_CHAINED}
     if sorted(cells) != sorted(names):
         raise WiringError(f"the chain holds {sorted(names)}, the drawn cells are {sorted(cells)}")
     body = []

@@ -46,7 +46,8 @@ The documents in `doc/` are the cell specification (`spec.rst`), the design revi
 | `doc/datasheet.rst` | `python3 benches/datasheet.py` |
 | `doc/ft_density.rst` | `python3 benches/ft_density.py` |
 | `doc/study.rst` | `make study` (`python3 benches/study.py`, plots in `build/study/`) |
-| `doc/run_time.rst` | `python3 benches/run_time.py LOG`, from the log of `.ci/run` |
 | `doc/pdly_steps.rst` | `python3 benches/pdly_steps.py` (`--from-signoff` reads the extracted runs of the last sign-off run) |
+
+The run-time tables of `doc/spec.rst`, section 10, are written by `python3 benches/run_time.py LOG` from the log of `.ci/run`.
 
 Some sources are generated and committed with their generators: `xschem/zt_pdly_1.sch` and `.sym` by `python3 -m zatrim.schematic zt_pdly_1`, `benches/headroom.sp` by `python3 -m zatrim.headroom`, and `benches/pdly_codes.sp` by `python3 -m zatrim.pdlycodes`. Tests check that each equals its generator's output.
