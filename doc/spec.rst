@@ -656,10 +656,10 @@ times in seconds.
 ===============================  ========
 Step                             Time (s)
 ===============================  ========
-make test                              33
-make all                               24
-signoff run signoff/zatrim.toml      2084
-whole run                            2145
+make test                              36
+make all                               22
+signoff run signoff/zatrim.toml      2031
+whole run                            2093
 ===============================  ========
 
 The sign-off command runs its checks side by side, so their times
@@ -669,17 +669,17 @@ time is listed below.
 ========  ========
 Check     Time (s)
 ========  ========
-spec          2071
-logic         1280
-abutment       111
-arcs            58
-pex             51
-drc             39
+spec          2018
+logic         1238
+abutment       295
+drc             48
+arcs            39
+pex             33
 faults          12
-lvs              6
+lvs              5
 liberty          2
-lef              1
-original         0
+lef              2
+original         1
 rebuilt          0
 lock             0
 routed           0
