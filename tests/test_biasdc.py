@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from zatrim import biasdc, headroom, spice
+from zatrim import bias, biasdc, headroom, spice
 from zatrim.biasdc import BiasDcError
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
@@ -164,21 +164,30 @@ def test_replica_and_shift_by_hand(tmp_path):
         values = cells[cell].settings[name]
         return float(values["w"]), float(values["l"])
 
+    def chain(prefix, count):
+        return sum(rppd_ohms(*size("zt_bias_1", f"X{prefix}{index}"))
+                   for index in range(1, count + 1))
+
+    # RREF feeds QR through the diode QD, RX straight into its collector
     vbe = 0.87
-    reference = rppd_ohms(*size("zt_bias_1", "XRREF"))
+    through_diode = chain("RREF", bias.RREF_COUNT)
+    direct = chain("RX", bias.RX_COUNT)
     degeneration = 3 * rppd_ohms(*size("zt_buf_1", "XRT"))
-    current = (corner["vdd"] - 2 * vbe) / (reference + degeneration)
+    vdd = corner["vdd"]
+    current = (((vdd - 2 * vbe) / through_diode + (vdd - vbe) / direct)
+               / (1 + degeneration / through_diode + degeneration / direct))
     assert figures.replica_ma == pytest.approx(current * 1e3, rel=0.05)
     assert figures.vbias_v == pytest.approx(vbe + current * degeneration, abs=0.05)
 
     # Ten tails at beta 300 raise the follower current from VBIAS / RPD. Its
     # VBE rises by nf VT ln(ratio), its emitter resistance (28.5 ohm at Nx 1
     # in the kit's model) adds I RE, and the drop on RC moves VBC, which the
-    # reverse Early voltage (5.3 V) turns into more VBE.
+    # reverse Early voltage (5.3 V) turns into more VBE. QF has two emitters,
+    # which halves the emitter resistance.
     follower = figures.vbias_v / rppd_ohms(*size("zt_bias_1", "XRPD"))
     load = biasdc.STATED_LOADS * 3 * current / 300
     thermal = 1.018 * 0.02585
     collector = load * rppd_ohms(*size("zt_bias_1", "XRC"))
-    shift = (thermal * math.log((follower + load) / follower) + load * 28.5
+    shift = (thermal * math.log((follower + load) / follower) + load * 28.5 / bias.FOLLOWER_NX
              + thermal * collector / 5.3)
     assert figures.load_shift_mv == pytest.approx(shift * 1e3, rel=0.2)

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from zatrim import headroom, spice
+from zatrim import bias as bias_cell, headroom, spice
 from zatrim.headroom import HeadroomError
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
@@ -565,11 +565,19 @@ def test_tail_vce_by_hand(netlists, tmp_path):
     buffer = {record.name: record for record in results["xdut_h"][1].records}
     bias = {record.name: record for record in results["xbias_h"][1].records}
 
-    # reference through RREF, the diode QD and the replica QR on three RT units
+    # reference through RREF and the diode QD, and through RX, into the
+    # replica QR on three RT units
     tail_resistor = rppd_ohms(*size(netlists["zt_buf_1"], "XRT"))
-    reference = rppd_ohms(*size(netlists["zt_bias_1"], "XRREF"))
-    vbe = bias["XQD"].vbe
-    current = (corner["vdd"] - 2 * vbe) / (reference + 3 * tail_resistor)
+
+    def chain(prefix, count):
+        return sum(rppd_ohms(*size(netlists["zt_bias_1"], f"X{prefix}{index}"))
+                   for index in range(1, count + 1))
+
+    through_diode, direct = chain("RREF", bias_cell.RREF_COUNT), chain("RX", bias_cell.RX_COUNT)
+    vdd, vbe, replica = corner["vdd"], bias["XQD"].vbe, bias["XQR"].vbe
+    degeneration = 3 * tail_resistor
+    current = (((vdd - vbe - replica) / through_diode + (vdd - replica) / direct)
+               / (1 + degeneration / through_diode + degeneration / direct))
     assert bias["XQR"].ic == pytest.approx(current, rel=0.05)
 
     # A high: the tail sits three VBE below A, the mirror gives it three units

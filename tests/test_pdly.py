@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 def test_committed_schematic_is_generated():
     text = schematic.schematic_text("zt_pdly_1  Programmable delay", pdly.groups(),
-                                    pdly.port_kinds())
+                                    pdly.port_kinds(), "zatrim/pdly.py")
     assert (ROOT / "xschem" / "zt_pdly_1.sch").read_text() == text
     assert (ROOT / "xschem" / "zt_pdly_1.sym").read_text() == \
         schematic.symbol_text(*pdly.symbol_sides(), "zt_pdly_1")
@@ -86,7 +86,7 @@ def test_unconnected_pin_fails():
     item = pdly.npn("QX", "A", "B", "C")
     broken = item._replace(pins={"C": "A", "B": "B", "E": "C"})
     with pytest.raises(schematic.SchematicError, match="not connected"):
-        schematic.schematic_text("probe", [("group", [broken])], [])
+        schematic.schematic_text("probe", [("group", [broken])], [], "probe.py")
 
 
 # ----------------------------------------------------------------------------
@@ -128,3 +128,12 @@ def test_emitter_count():
     assert emitters("zt_buf_1") == BUFFER_EMITTERS
     # two taps, two front ends of eight, the common-base pair and 126 units
     assert emitters("zt_pdly_1") == 2 * BUFFER_EMITTERS + 2 * 8 + 2 + 2 * pdly.UNITS == 170
+
+
+def test_committed_bias_schematic_is_generated():
+    from zatrim import bias
+    text = schematic.schematic_text("zt_bias_1  Bias generator for the VBIAS rail",
+                                    bias.groups(), bias.port_kinds(), "zatrim/bias.py")
+    assert (ROOT / "xschem" / "zt_bias_1.sch").read_text() == text
+    assert (ROOT / "xschem" / "zt_bias_1.sym").read_text() == \
+        schematic.symbol_text(*bias.symbol_sides(), "zt_bias_1")

@@ -16,6 +16,6 @@ module zt_buf_1 (A, AN, Y, YN, VBIAS, VCC, VEE);
 
     specify
         (A => Y) = (5.030, 5.530);
-        (A => YN) = (5.200, 5.660);
+        (A => YN) = (5.200, 5.650);
     endspecify
 endmodule

@@ -13,7 +13,7 @@
 # degenerated to VEE through an sg13_hv_nmos cascode on VCAS and an
 # sg13_lv_nmos switch driven by SA[k] or SB[k].
 
-import collections
+from zatrim.circuit import Instance, fingers, mos, npn, rppd, subckt
 
 NAME = "zt_pdly_1"
 BITS = 6
@@ -46,9 +46,6 @@ PORTS = ("A", "AN", "Y", "YN",
          *[f"SB[{k}]" for k in reversed(range(BITS))],
          "VBIAS", "VCC", "VEE")
 
-Instance = collections.namedtuple("Instance", "name symbol params pins")
-
-
 def select_level(code, bit, side):
     """1 when SA[bit] (side A) or SB[bit] (side B) is at vlogic for CODE, else 0."""
     towards_b = (code >> bit) & 1
@@ -61,33 +58,6 @@ def weight_devices(k):
     if units <= NX_MAX:
         return [units]
     return [NX_MAX] * (units // NX_MAX)
-
-
-def _fmt(value):
-    return f"{value:g}e-6"
-
-
-def rppd(name, a, b, w, l):
-    return Instance(name, "sg13g2_pr/rppd.sym",
-                    {"w": _fmt(w), "l": _fmt(l), "b": "0", "m": "1"},
-                    {"P": a, "M": b})
-
-
-def npn(name, c, b, e, nx=1):
-    return Instance(name, "sg13g2_pr/npn13G2.sym", {"Nx": str(nx)},
-                    {"C": c, "B": b, "E": e, "S": "VEE"})
-
-
-def fingers(w, finger):
-    """Gate fingers of a device W um wide with fingers of at most FINGER um."""
-    return max(1, int(-(-round(w, 6) // finger)))
-
-
-def mos(name, kind, d, g, s, w, l, finger):
-    count = fingers(w, finger)
-    return Instance(name, f"sg13g2_pr/{kind}.sym",
-                    {"w": _fmt(round(w, 4)), "l": _fmt(l), "ng": str(count), "m": "1"},
-                    {"D": d, "G": g, "S": s, "B": "VEE"})
 
 
 def front_end(tap, positive, negative, diode, ends):
@@ -184,27 +154,5 @@ def symbol_sides():
 # SPICE text, for trials before the schematic is drawn
 # ----------------------------------------------------------------------------
 
-SPICE_ORDER = {
-    "sg13g2_pr/rppd.sym": ("P", "M", None),
-    "sg13g2_pr/npn13G2.sym": ("C", "B", "E", "S"),
-    "sg13g2_pr/sg13_hv_nmos.sym": ("D", "G", "S", "B"),
-    "sg13g2_pr/sg13_lv_nmos.sym": ("D", "G", "S", "B"),
-    "zt_buf_1.sym": ("A", "AN", "Y", "YN", "VBIAS", "VCC", "VEE"),
-}
-SPICE_MODEL = {
-    "sg13g2_pr/rppd.sym": "rppd",
-    "sg13g2_pr/npn13G2.sym": "npn13G2",
-    "sg13g2_pr/sg13_hv_nmos.sym": "sg13_hv_nmos",
-    "sg13g2_pr/sg13_lv_nmos.sym": "sg13_lv_nmos",
-    "zt_buf_1.sym": "zt_buf_1",
-}
-
-
 def spice_subckt():
-    lines = [f".subckt {NAME} {' '.join(PORTS)}"]
-    for item in instances():
-        nodes = " ".join(item.pins[pin] if pin else "VEE" for pin in SPICE_ORDER[item.symbol])
-        params = " ".join(f"{key}={value}" for key, value in item.params.items())
-        lines.append(f"X{item.name.lstrip('x')} {nodes} {SPICE_MODEL[item.symbol]} {params}".rstrip())
-    lines.append(".ends")
-    return "\n".join(lines)
+    return subckt(NAME, PORTS, instances())

@@ -48,6 +48,6 @@ The documents in `doc/` are the cell specification (`spec.rst`), the design revi
 | `doc/study.rst` | `make study` (`python3 benches/study.py`, plots in `build/study/`) |
 | `doc/pdly_steps.rst` | `python3 benches/pdly_steps.py` (`--from-signoff` reads the extracted runs of the last sign-off run) |
 
-The run-time tables of `doc/spec.rst`, section 10, are written by `python3 benches/run_time.py LOG` from the log of `.ci/run`.
+The run-time tables of `doc/spec.rst`, section 10, are written by `python3 benches/run_time.py LOG` from the log of `.ci/run`, and the bias tables of section 5.2 by `python3 benches/bias_table.py` from the last sign-off run.
 
-Some sources are generated and committed with their generators: `xschem/zt_pdly_1.sch` and `.sym` by `python3 -m zatrim.schematic zt_pdly_1`, `benches/headroom.sp` by `python3 -m zatrim.headroom`, and `benches/pdly_codes.sp` by `python3 -m zatrim.pdlycodes`. Tests check that each equals its generator's output.
+Some sources are generated and committed with their generators: `xschem/zt_pdly_1.sch` and `.sym` by `python3 -m zatrim.schematic zt_pdly_1`, `xschem/zt_bias_1.sch` and `.sym` by `python3 -m zatrim.schematic zt_bias_1`, `benches/headroom.sp` by `python3 -m zatrim.headroom`, and `benches/pdly_codes.sp` by `python3 -m zatrim.pdlycodes`. Tests check that each equals its generator's output.
