@@ -98,9 +98,9 @@ signoff/pending.
    * - 7
      - A fixed VBIAS ran the slow corner 11 % to 19 % high in tail current.
      - moderate
-     - The extracted zt_bias_1 and a fanout-of-one load are zt_buf_1's
-       fixture, with VBIAS left open. The headroom bench, the schematic
-       runs and the review cases take VBIAS from zt_bias_1 too.
+     - The extracted zt_bias_1 is in zt_buf_1's fixture, with VBIAS left
+       open. The headroom bench, the schematic runs and the review cases
+       take VBIAS from zt_bias_1 too.
      - The fixture of zt_buf_1 in the sign-off configuration, compared
        with its generator by ``tests/test_headroom.py``. The buffer rows
        that use it are pending: zatrim:spec:buf_swing and the others.

@@ -332,28 +332,41 @@ swing of 300 mV single-ended (600 mVppd).
 VBIAS comes from zt_bias_1 (section 5), whose replica has the same current
 density and degeneration as QT, so the tail runs three replica units. The
 sign-off fixture of zt_buf_1 holds the extracted zt_bias_1 on VBIAS, which
-is left open to it, and a second zt_buf_1 as the fanout-of-one load, whose
-outputs go to VCC through rppd resistors of the input-resistor size. Every
-bench and the characteriser use this fixture. The
-operating point of every device, and the headroom over both corners, −40 °C
-and 125 °C, and 4.94 V and 5.46 V, are listed in *Headroom at Schematic
-Level*. With the bias cell in place the tail QT keeps 0.719 V of VCE at
-slow, −40 °C and 4.94 V, because the supply-tracking reference lowers the
-tail current at low supply.
+is left open to it, and the input resistors of the next cell, rppd of the
+RA size from VCC to Y and to YN. The next input's capacitance is not in
+the fixture, because the timer adds the pin capacitance of every input on
+a net. The characteriser and the sign-off arcs check use this fixture, and
+zt_pdly_1 has the same one. The benches buf_tran, buf_rate and headroom
+state the buffer at a real load, so they hold a second zt_buf_1 as the
+fanout-of-one load, whose outputs go to VCC through the same resistors.
+The operating point of every device, and the headroom over both corners,
+−40 °C and 125 °C, and 4.94 V and 5.46 V, are listed in *Headroom at
+Schematic Level*. With the bias cell in place the tail QT keeps 0.719 V of
+VCE at slow, −40 °C and 4.94 V, because the supply-tracking reference
+lowers the tail current at low supply.
 
 4.4  Characterisation
 ---------------------
 
 The Liberty files lib/zatrim_tt.lib and lib/zatrim_slow.lib are written by
 ``python3 benches/characterise.py`` from ngspice runs on the netlists that
-``signoff extract`` writes, in the sign-off fixture of section 4.3. A and AN
-are driven by complementary straight ramps between vdd − 0.3 V and vdd, and
-Y and YN carry equal load capacitors beside the fanout-of-one load. The
-tables hold five input transitions (3 ps to 50 ps, 20 % to 80 %) by five
-loads (1 fF to 40 fF). The input threshold is 50 % of the input levels, and
-the output thresholds (50 % for delay, 20 % and 80 % for transition) are
-shares of the output's own settled swing in each run. The transient options
-are those of the sign-off arcs check.
+``signoff extract`` writes, in the fixture of section 4.3. A and AN are
+driven by complementary straight ramps between vdd − 0.3 V and vdd, and Y
+and YN carry equal load capacitors beside the load resistors. The tables
+hold five input transitions (3 ps to 50 ps, 20 % to 80 %) by five loads
+(1 fF to 40 fF). The input threshold is 50 % of the input levels, and the
+output thresholds (50 % for delay, 20 % and 80 % for transition) are shares
+of the output's own settled swing in each run. The transient options are
+those of the sign-off arcs check.
+
+Y and YN have arcs from both A and AN. The pair switches together in every
+run, so the arc from AN has the same tables as the arc from A, indexed by
+AN's own transition. The outputs of a real driver are skewed: its rising
+output is slow and crosses 50 % before the falling one, and the next cell
+switches where the two cross. The timer takes the later of the two input
+arcs, which follows that crossing. The functions are Y = A & !AN and
+YN = !A | AN, which equal A and !A on every legal input, where A and AN
+differ.
 
 The input capacitance of A and AN is the imaginary part of the input
 admittance at 1 GHz with A and AN driven in opposite phase, so the coupling
@@ -364,8 +377,9 @@ own VCC current times vdd, 50.4 mW at tt, which includes the input
 resistor's current on the low input, as in a chain of buffers.
 
 The Verilog models in verilog/ are written from lib/zatrim_tt.lib. Their
-specify delays are the table entries at an input transition of 6 ps (about
-a zt_buf_1 output transition) and a load of 1 fF.
+specify delays are interpolated in the tables at an input transition of
+6 ps (about a zt_buf_1 output transition) and at a fanout of one, the pin
+capacitance of a zt_buf_1 input A.
 
 5  Bias Generator zt_bias_1
 ===========================

@@ -186,10 +186,8 @@ def test_post_script(run_post):
 @pytest.mark.parametrize("deck", ["buf_tran.sp", "buf_rate.sp"])
 def test_decks_hold_the_fixture(deck):
     lines = {" ".join(line.split()) for line in (ROOT / "benches" / deck).read_text().splitlines()}
-    expected = [f"xbias vbias vcc 0 {fixture.BIAS_CELL}",
-                f"xload y yn load_y load_yn vbias vcc 0 {fixture.BUFFER}",
-                fixture.load_resistor("xrly", "load_y", "vcc", "0"),
-                fixture.load_resistor("xrlyn", "load_yn", "vcc", "0")]
+    nodes = {"Y": "y", "YN": "yn", "VBIAS": "vbias", "VCC": "vcc", "VEE": "0"}
+    expected = fixture.fanout_fixture(nodes).splitlines()
     assert [line for line in expected if line not in lines] == []
 
 

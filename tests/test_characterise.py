@@ -173,7 +173,8 @@ def test_tables_place_edges_by_sense():
 def test_deck_ramps_and_loads():
     text = characterise.deck(CORNER, ["buf.spice", "bias.spice", "term.spice"], "tt")
     assert "xbias vbias vcc 0 zt_bias_1" in text
-    assert "xload y yn load_y load_yn vbias vcc 0 zt_buf_1" in text
+    assert "xrly vcc y 0 rppd w=3u l=1.175u m=1 b=0" in text
+    assert "xload" not in text
     assert ".option gmin=1e-12" in text
     assert text.count("tran ") == len(characterise.points())
     a, an = characterise.ramp(CORNER, Point(0.006, 0.001, "rise"))
@@ -186,9 +187,9 @@ def test_deck_ramps_and_loads():
 # Liberty and Verilog
 # ----------------------------------------------------------------------------
 
-def library_text(tmp_path):
-    edge = characterise.Edge(0.005, 0.004)
-    results = {point: {"y": edge, "yn": characterise.Edge(0.006, 0.003)}
+def library_text(tmp_path, slope=0.0):
+    results = {point: {"y": characterise.Edge(0.005 + slope * point.load, 0.004),
+                       "yn": characterise.Edge(0.006, 0.003)}
                for point in characterise.points()}
     cell = characterise.buffer_cell(1727.3, characterise.tables(results), [0.0066, 0.0062],
                                     0.017, 5.04e7)
@@ -210,17 +211,26 @@ def test_liberty_reads_back(tmp_path):
     assert set(cells) == {"zt_buf_1", "zt_bias_1", "zt_term50_1"}
     pins = {str(pin.args[0]): pin for pin in cells["zt_buf_1"].get_groups("pin")}
     assert float(pins["A"]["capacitance"]) == pytest.approx(0.0066)
-    timing = pins["YN"].get_groups("timing")[0]
-    assert str(timing["timing_sense"]) == "negative_unate"
-    assert timing.get_groups("cell_rise")[0].get_array("values").shape == (5, 5)
+    timings = {str(timing["related_pin"]).strip('"'): timing
+               for timing in pins["YN"].get_groups("timing")}
+    assert str(timings["A"]["timing_sense"]) == "negative_unate"
+    assert str(timings["AN"]["timing_sense"]) == "positive_unate"
+    assert timings["A"].get_groups("cell_rise")[0].get_array("values").shape == (5, 5)
+    assert str(pins["Y"]["function"]).strip('"') == "A & !AN"
+
+
+def test_verilog_delay_at_a_fanout_of_one(tmp_path):
+    # 0.1 ns per pF at the 6.6 fF of pin A adds 0.66 ps to 5 ps
+    verilog.write(library_text(tmp_path, slope=0.1), PORTS, tmp_path / "v", "a test")
+    assert "(A => Y) = (5.660, 5.660);" in (tmp_path / "v" / "zt_buf_1.v").read_text()
 
 
 def test_verilog_from_liberty(tmp_path):
     written = verilog.write(library_text(tmp_path), PORTS, tmp_path / "v", "a test")
     text = (tmp_path / "v" / "zt_buf_1.v").read_text()
     assert "module zt_buf_1 (A, AN, Y, YN, VBIAS, VCC, VEE);" in text
-    assert "assign YN = ~A;" in text
-    assert "(A => Y) = (5.000, 5.000);" in text
+    assert "assign Y = A & ~AN;" in text and "assign YN = ~A | AN;" in text
+    assert "(A => Y) = (5.000, 5.000);" in text and "(AN => Y) = (5.000, 5.000);" in text
     assert "(A => YN) = (6.000, 6.000);" in text
     assert len(written) == 3
     assert "specify" not in (tmp_path / "v" / "zt_bias_1.v").read_text()
@@ -252,7 +262,7 @@ def test_committed_models_match_the_liberty():
         library = parse_liberty(typical.read_text())
         group = next(group for group in library.get_groups("cell") if group.args[0] == cell)
         committed = (ROOT / "verilog" / f"{cell}.v").read_text()
-        assert verilog.module(group, ports) in committed
+        assert verilog.module(group, ports, library) in committed
 
 
 # ----------------------------------------------------------------------------

@@ -524,8 +524,9 @@ def test_fixture_in_the_configuration():
     from zatrim import fixture
     with open(ROOT / "signoff" / "zatrim.toml", "rb") as handle:
         cells = {cell["name"]: cell for cell in tomllib.load(handle)["cell"]}
-    assert cells["zt_buf_1"]["fixture"].strip() == fixture.buffer_fixture()
-    assert cells["zt_buf_1"]["bias"] == {"VBIAS": "open"}
+    for cell in ("zt_buf_1", "zt_pdly_1"):
+        assert cells[cell]["fixture"].strip() == fixture.table_fixture()
+        assert cells[cell]["bias"] == {"VBIAS": "open"}
 
 
 # ----------------------------------------------------------------------------

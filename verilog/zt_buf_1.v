@@ -11,11 +11,13 @@ module zt_buf_1 (A, AN, Y, YN, VBIAS, VCC, VEE);
     inout  VCC;
     inout  VEE;
 
-    assign Y = A;
-    assign YN = ~A;
+    assign Y = A & ~AN;
+    assign YN = ~A | AN;
 
     specify
-        (A => Y) = (5.030, 5.530);
-        (A => YN) = (5.200, 5.660);
+        (A => Y) = (4.856, 5.401);
+        (AN => Y) = (4.856, 5.401);
+        (A => YN) = (5.016, 5.531);
+        (AN => YN) = (5.016, 5.531);
     endspecify
 endmodule

@@ -22,6 +22,7 @@ CAP_FREQ   = 1e9          # Hz, input capacitance from the AC admittance
 EDGES      = ("rise", "fall")
 OUTPUTS    = ("y", "yn")
 COLUMNS    = ("a", "an", "y", "yn", "supply")
+OPTIONS    = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={abstol:g}"
 
 Point = collections.namedtuple("Point", "slew load edge")
 Edge  = collections.namedtuple("Edge", "delay transition")
@@ -72,7 +73,7 @@ def deck(corner, netlists, name):
             "destroy all",
         ]
     start_a, start_an = ramp(corner, points()[0])
-    fixture_lines = fixture.buffer_fixture(
+    fixture_lines = fixture.table_fixture(
         {"Y": "y", "YN": "yn", "VBIAS": "vbias", "VCC": "vcc", "VEE": "0"})
     return f"""* characterise  zt_buf_1 at {name}
 {spice.header(corner)}
@@ -93,7 +94,7 @@ xterm   ta tan vbiasterm vcc 0 zt_term50_1
 vta     ta      0      dc {vdd:g} ac 1
 vtan    tan     0      dc {vdd - SWING:g} ac -1
 
-.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={vdd * 1e-9:g}
+.option {OPTIONS.format(abstol=vdd * 1e-9)}
 .option gmin=1e-12
 
 .control
@@ -313,19 +314,30 @@ def _supplies():
     ]
 
 
+# Outputs, functions and arcs of zt_buf_1. A and AN switch together, so an
+# arc from AN has the same tables as the arc from A, indexed by AN's own
+# transition. The timer then takes the later of the pair, which follows the
+# differential crossing when a real driver's Y and YN are skewed.
+OUTPUT_ARCS = (
+    ("Y", '"A & !AN"', (("A", "positive_unate"), ("AN", "negative_unate"))),
+    ("YN", '"!A | AN"', (("A", "negative_unate"), ("AN", "positive_unate"))),
+)
+
+
 def buffer_cell(area, grids, capacitance, bias_capacitance, leakage):
     """Liberty group of zt_buf_1 from its tables and measured input figures."""
     inputs = [_group("pin", pin, [("direction", "input"), ("capacitance", round(value, 6))])
               for pin, value in (("A", capacitance[0]), ("AN", capacitance[1]),
                                  ("VBIAS", bias_capacitance))]
     outputs = []
-    for pin, function, sense in (("Y", '"A"', "positive_unate"), ("YN", '"!A"', "negative_unate")):
+    for pin, function, senses in OUTPUT_ARCS:
         grid = grids[pin.lower()]
-        timing = _group("timing", None, [("related_pin", '"A"'), ("timing_sense", sense)],
-                        [_table(kind, grid[kind]) for kind in
-                         ("cell_rise", "rise_transition", "cell_fall", "fall_transition")])
+        timings = [_group("timing", None, [("related_pin", f'"{related}"'), ("timing_sense", sense)],
+                          [_table(kind, grid[kind]) for kind in
+                           ("cell_rise", "rise_transition", "cell_fall", "fall_transition")])
+                   for related, sense in senses]
         outputs.append(_group("pin", pin, [("direction", "output"), ("function", function)],
-                              [timing]))
+                              timings))
     return _group("cell", "zt_buf_1",
                   [("area", round(area, 4)), ("cell_leakage_power", round(leakage, 1))],
                   _supplies() + inputs + outputs)
