@@ -216,6 +216,18 @@ signoff/pending.
      - The code-step transient of the row headroom_mos: codes 31, 32, 31,
        0, 63, 0 with 50 ps and 5 ns gate edges, at −40 °C and 125 °C, on
        the extracted zt_pdly_1 (*zatrim Programmable Delay*, section 4).
+   * - 20
+     - OpenSTA timed the middle stage of an extracted chain of zt_buf_1
+       10 % to 15 % slow against ngspice, because the tables held a whole
+       fanout-of-one buffer in their fixture and the timer added the next
+       input's pin capacitance on top.
+     - serious
+     - The table fixture holds only the next cell's input resistors, and
+       AN has arcs of its own, so the timer takes the later input of a
+       skewed pair (*zatrim Cell Specification*, sections 4.3 to 4.5).
+     - The rows path_error and path_term_error on the extracted chain at tt
+       and slow. The stage into zt_term50_1 stays outside the limit:
+       pending zatrim:spec:path_term_error.
    * - 27
      - The code sweep of the extracted zt_pdly_1 at tt: the steps fall from
        the bottom codes to the top, and the delay no longer grows over the

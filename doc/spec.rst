@@ -381,6 +381,78 @@ specify delays are interpolated in the tables at an input transition of
 6 ps (about a zt_buf_1 output transition) and at a fanout of one, the pin
 capacitance of a zt_buf_1 input A.
 
+4.5  Path Check
+---------------
+
+The Liberty and the Verilog must time a real path, not only the fixture.
+The bench path (``python3 benches/path_check.py``) therefore times one
+chain of extracted cells with OpenSTA and simulates the same chain in
+ngspice on the netlists that ``signoff extract`` writes. The chain is
+zt_bias_1 on VBIAS, three zt_buf_1 in a row (xb1 to xb3) and zt_term50_1
+on the outputs of the last. A and AN of xb1 are driven by complementary
+straight ramps, as in the characterisation, at an input transition of
+6 ps, an index of the tables. OpenSTA reads the corner's Liberty and a
+structural netlist of the chain, with that transition on both input ports
+and no load beyond the pin capacitances. It reports the latest path through
+each output and edge from either input port.
+
+Each arrival is measured from the 50 % point of A to the output's own 50 %
+point, at the single-ended thresholds that the Liberty states, and each
+output is judged against its own settled swing. At every output, for a
+rising and a falling A and at both corners, OpenSTA's arrival must lie
+within 5 % of ngspice's. The row path_error holds the outputs that drive a
+zt_buf_1 input (Y1, YN1, Y2 and YN2), and the row path_term_error those of
+xb3, which drive the 50 Ω legs of zt_term50_1.
+
+The arrivals below were written by ``python3 benches/path_check.py --doc``
+from its own runs at both corners on the committed Liberty.
+
+.. Path-check table begins: written by python3 benches/path_check.py --doc; do not edit.
+
+======  ====  ======  ===========  ============  ============  =========
+Corner  A     Output  Load         ngspice (ps)  OpenSTA (ps)  Error (%)
+======  ====  ======  ===========  ============  ============  =========
+tt      rise  Y1      zt_buf_1             4.94          4.86       -1.7
+tt      rise  YN1     zt_buf_1             5.57          5.51       -1.0
+tt      rise  Y2      zt_buf_1            10.04         10.04       +0.0
+tt      rise  YN2     zt_buf_1            10.90         10.67       -2.1
+tt      rise  Y3      zt_term50_1         14.32         15.26       +6.6
+tt      rise  YN3     zt_term50_1         15.33         15.90       +3.7
+tt      fall  Y1      zt_buf_1             5.45          5.40       -0.8
+tt      fall  YN1     zt_buf_1             5.11          5.00       -2.3
+tt      fall  Y2      zt_buf_1            10.70         10.44       -2.4
+tt      fall  YN2     zt_buf_1            10.10          9.99       -1.1
+tt      fall  Y3      zt_term50_1         15.09         15.53       +2.9
+tt      fall  YN3     zt_term50_1         14.22         15.11       +6.3
+slow    rise  Y1      zt_buf_1             6.25          6.17       -1.4
+slow    rise  YN1     zt_buf_1             7.07          6.98       -1.3
+slow    rise  Y2      zt_buf_1            13.03         13.00       -0.3
+slow    rise  YN2     zt_buf_1            13.94         13.76       -1.3
+slow    rise  Y3      zt_term50_1         18.69         19.84       +6.1
+slow    rise  YN3     zt_term50_1         19.72         20.62       +4.6
+slow    fall  Y1      zt_buf_1             6.93          6.86       -1.1
+slow    fall  YN1     zt_buf_1             6.41          6.29       -1.9
+slow    fall  Y2      zt_buf_1            13.70         13.51       -1.4
+slow    fall  YN2     zt_buf_1            13.09         12.95       -1.1
+slow    fall  Y3      zt_term50_1         19.44         20.22       +4.0
+slow    fall  YN3     zt_term50_1         18.60         19.69       +5.9
+======  ====  ======  ===========  ============  ============  =========
+
+.. Path-check table ends.
+
+The stage into zt_term50_1 is timed slow. Its 50 Ω legs give 2.4 mA ×
+50 Ω of swing and a shorter time constant than the 125 Ω input that the
+tables hold, and a Liberty table of zt_buf_1 cannot state a load
+resistance. The row path_term_error is therefore open, and a cell that
+drives the termination needs tables at that load.
+
+The measurement is compared with the Liberty at one point by
+``tests/test_pathcheck.py``. The first stage is driven exactly as in the
+characterisation, so its ngspice delay and transition at tt, on both edges,
+must lie within 10 % of the tables at 6 ps and the pin capacitance of A.
+Rising and falling transitions differ by about a factor of 2, so a swapped
+edge fails this comparison.
+
 5  Bias Generator zt_bias_1
 ===========================
 
@@ -635,6 +707,9 @@ term_resistance      resistance of each termination leg           44 Ω to
 term_mismatch        difference of the two legs over their mean   ≤ 1 %
 term_density         leg current per µm of rppd width             ≤ 1.2
                                                                   mA/µm
+path_error           OpenSTA arrival against ngspice through a    ≤ 5 %
+                     chain of zt_buf_1, outputs into a zt_buf_1
+path_term_error      the same, outputs into zt_term50_1           ≤ 5 %
 pdly_monotonic       codes whose delay does not exceed the        0
                      code below
 pdly_largest_step    300 fs, the step limit of the trim-step      ≥ 0 fs

@@ -15,6 +15,7 @@ The kit is built and checked with the following tools, which must be on the PATH
 | KLayout 0.30 | layout generators (klayout.db) |
 | ngspice 45 | benches, with the PDK's `.spiceinit` |
 | Magic and Netgen | extraction and LVS inside `signoff` |
+| OpenSTA (`sta`) | the path check, which times a chain of cells against ngspice |
 | Python 3.11 with numpy, scipy and pytest | benches, writers and tests (`requirements.txt`) |
 | `signoff` | the sign-off command |
 
@@ -49,5 +50,7 @@ The documents in `doc/` are the cell specification (`spec.rst`), the design revi
 | `doc/pdly_steps.rst` | `python3 benches/pdly_steps.py` (`--from-signoff` reads the extracted runs of the last sign-off run) |
 
 The run-time tables of `doc/spec.rst`, section 10, are written by `python3 benches/run_time.py LOG` from the log of `.ci/run`.
+
+The path-check table of `doc/spec.rst`, section 4.5, is written by `python3 benches/path_check.py --doc`, which runs both corners on `build/extracted` and the committed Liberty.
 
 Some sources are generated and committed with their generators: `xschem/zt_pdly_1.sch` and `.sym` by `python3 -m zatrim.schematic zt_pdly_1`, `benches/headroom.sp` by `python3 -m zatrim.headroom`, and `benches/pdly_codes.sp` by `python3 -m zatrim.pdlycodes`. Tests check that each equals its generator's output.
