@@ -45,17 +45,20 @@ def run_corner(name, corner):
             raise characterise.CharacteriseError(f"no extracted netlist {path}")
     folder = RUNS / name
     output = spice.run(characterise.deck(corner, netlists, name), folder, name)
-    idle, capacitance, bias, term = characterise.parse_log(output)
+    idle, capacitance, _, term = characterise.parse_log(output)
+    rail_deck = characterise.bias_deck(corner, EXTRACTED / "zt_bias_1.spice", name)
+    rail = spice.run(rail_deck, folder, f"{name}_bias")
+    bias_supply, bias_level = characterise.parse_bias_log(rail)
     results = {point: characterise.measure_run(
                    characterise.load_run(folder / f"{name}.{index}.txt", corner), corner)
                for index, point in enumerate(characterise.points())}
     grids = characterise.tables(results)
     buffer = characterise.buffer_cell(
-        area("zt_buf_1"), grids, [value * 1e12 for value in capacitance], bias * 1e12,
+        area("zt_buf_1"), grids, [value * 1e12 for value in capacitance],
         idle * corner["vdd"] * 1e9)
-    cells = [buffer, characterise.bias_cell(area("zt_bias_1")),
-             characterise.term_cell(area("zt_term50_1"), [value * 1e12 for value in term])]
-    group = characterise.library(name, corner, cells)
+    bias = characterise.bias_cell(area("zt_bias_1"), bias_supply * corner["vdd"] * 1e9)
+    term = characterise.term_cell(area("zt_term50_1"), [value * 1e12 for value in term[:2]])
+    group = characterise.library(name, corner, [buffer, bias, term], bias_level)
     path = LIBS / f"zatrim_{name}.lib"
     path.write_text(characterise.liberty_text(group, COMMAND))
     return path

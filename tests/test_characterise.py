@@ -186,14 +186,19 @@ def test_deck_ramps_and_loads():
 # Liberty and Verilog
 # ----------------------------------------------------------------------------
 
-def library_text(tmp_path):
-    edge = characterise.Edge(0.005, 0.004)
-    results = {point: {"y": edge, "yn": characterise.Edge(0.006, 0.003)}
-               for point in characterise.points()}
+def library_text(tmp_path, y_delay=0.004, yn_delay=0.0045):
+    """A library whose delays grow with slew and load, and whose Y falls 0.2 ps late."""
+    results = {}
+    for point in characterise.points():
+        spread = 0.1 * point.slew + 0.05 * point.load
+        late = 0.0002 if point.edge == "fall" else 0.0
+        results[point] = {"y": characterise.Edge(y_delay + spread + late, 0.004),
+                          "yn": characterise.Edge(yn_delay + spread, 0.003)}
     cell = characterise.buffer_cell(1727.3, characterise.tables(results), [0.0066, 0.0062],
-                                    0.017, 5.04e7)
-    term = characterise.term_cell(979.3, [0.004, 0.004, 0.003])
-    group = characterise.library("tt", CORNER, [cell, characterise.bias_cell(740.28), term])
+                                    5.04e7)
+    term = characterise.term_cell(979.3, [0.004, 0.004])
+    bias = characterise.bias_cell(740.28, 8.45e6)
+    group = characterise.library("tt", CORNER, [cell, bias, term], 2.3142)
     path = tmp_path / "zatrim_tt.lib"
     path.write_text(characterise.liberty_text(group, "a test"))
     return path
@@ -203,27 +208,128 @@ PORTS = {"zt_buf_1": "A AN Y YN VBIAS VCC VEE".split(), "zt_bias_1": ["VBIAS", "
          "zt_term50_1": "A AN VBIAS VCC VEE".split()}
 
 
-def test_liberty_reads_back(tmp_path):
+def cells_of(path):
     from liberty.parser import parse_liberty
-    library = parse_liberty(library_text(tmp_path).read_text())
-    cells = {str(cell.args[0]): cell for cell in library.get_groups("cell")}
+    library = parse_liberty(path.read_text())
+    return library, {str(cell.args[0]): cell for cell in library.get_groups("cell")}
+
+
+def named(cell, kind):
+    return {str(group.args[0]): group for group in cell.get_groups(kind)}
+
+
+def test_liberty_reads_back(tmp_path):
+    _, cells = cells_of(library_text(tmp_path))
     assert set(cells) == {"zt_buf_1", "zt_bias_1", "zt_term50_1"}
-    pins = {str(pin.args[0]): pin for pin in cells["zt_buf_1"].get_groups("pin")}
+    pins = named(cells["zt_buf_1"], "pin")
     assert float(pins["A"]["capacitance"]) == pytest.approx(0.0066)
     timing = pins["YN"].get_groups("timing")[0]
     assert str(timing["timing_sense"]) == "negative_unate"
     assert timing.get_groups("cell_rise")[0].get_array("values").shape == (5, 5)
 
 
+def test_limits_are_the_table_range(tmp_path):
+    _, cells = cells_of(library_text(tmp_path))
+    pins = named(cells["zt_buf_1"], "pin")
+    for output in ("Y", "YN"):
+        assert float(pins[output]["max_capacitance"]) == characterise.LOADS[-1] == 0.04
+        assert float(pins[output]["max_transition"]) == characterise.SLEWS[-1] == 0.05
+    for pin in ("A", "AN"):
+        assert float(pins[pin]["max_transition"]) == 0.05
+        assert pins[pin]["max_capacitance"] is None
+
+
+def test_both_inputs_are_timed(tmp_path):
+    _, cells = cells_of(library_text(tmp_path))
+    pins = named(cells["zt_buf_1"], "pin")
+    senses = {(output, str(timing["related_pin"]).strip('"')): str(timing["timing_sense"])
+              for output in ("Y", "YN") for timing in pins[output].get_groups("timing")}
+    assert senses == {("Y", "A"): "positive_unate", ("Y", "AN"): "negative_unate",
+                      ("YN", "A"): "negative_unate", ("YN", "AN"): "positive_unate"}
+    # AN falling is A rising, so both arcs of Y share their tables
+    arcs = {str(timing["related_pin"]).strip('"'): timing for timing in pins["Y"].get_groups("timing")}
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert np.array_equal(arcs["A"].get_groups(kind)[0].get_array("values"),
+                              arcs["AN"].get_groups(kind)[0].get_array("values"))
+
+
+def test_bias_rail_and_power(tmp_path):
+    library, cells = cells_of(library_text(tmp_path))
+    directions = {name: str(named(cell, "pg_pin")["VBIAS"]["direction"])
+                  for name, cell in cells.items()}
+    assert directions == {"zt_buf_1": "input", "zt_bias_1": "output", "zt_term50_1": "input"}
+    for cell in cells.values():
+        assert "VBIAS" not in named(cell, "pin")
+        assert str(named(cell, "pg_pin")["VBIAS"]["pg_type"]) == "internal_power"
+    assert float(cells["zt_bias_1"]["cell_leakage_power"]) == pytest.approx(8.45e6)
+    maps = [attribute.value for attribute in library.attributes if attribute.name == "voltage_map"]
+    assert ["VBIAS", 2.3142] in [[str(name), float(value)] for name, value in maps]
+
+
+BIAS_LOG = "Circuit: bias\ncharacterise rail 0.0016246 2.3142\n"
+
+
+def test_bias_log():
+    supply, level = characterise.parse_bias_log(BIAS_LOG)
+    assert supply == pytest.approx(0.0016246) and level == pytest.approx(2.3142)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("characterise idle 0.0097\n", "no complete"),
+    (BIAS_LOG.replace(" 2.3142", ""), "no complete"),
+    (BIAS_LOG + BIAS_LOG, "no complete"),
+    (BIAS_LOG.replace("0.0016246", "x"), "not a number"),
+    (BIAS_LOG.replace("0.0016246", "-1e-9"), "no current"),
+    ("", "empty"),
+])
+def test_bad_bias_log_fails(text, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.parse_bias_log(text)
+
+
+def test_bias_deck():
+    text = characterise.bias_deck(CORNER, "bias.spice", "tt")
+    assert "xdut    vbias   vccdut 0 zt_bias_1" in text
+    assert 'echo "characterise rail $&supply $&level"' in text
+
+
+# ----------------------------------------------------------------------------
+# Verilog
+# ----------------------------------------------------------------------------
+
 def test_verilog_from_liberty(tmp_path):
     written = verilog.write(library_text(tmp_path), PORTS, tmp_path / "v", "a test")
     text = (tmp_path / "v" / "zt_buf_1.v").read_text()
     assert "module zt_buf_1 (A, AN, Y, YN, VBIAS, VCC, VEE);" in text
-    assert "assign YN = ~A;" in text
-    assert "(A => Y) = (5.000, 5.000);" in text
-    assert "(A => YN) = (6.000, 6.000);" in text
+    assert "assign Y = A_pair;" in text and "assign YN = ~A_pair;" in text
+    # Y rises 4.65 ps and YN falls 5.15 ps after the pair; Y falls 4.85 ps, YN rises 5.15 ps
+    for related in ("A", "AN"):
+        assert f"({related} => Y) = (4.900, 5.000);" in text
+        assert f"({related} => YN) = (5.000, 4.900);" in text
     assert len(written) == 3
-    assert "specify" not in (tmp_path / "v" / "zt_bias_1.v").read_text()
+    bias = (tmp_path / "v" / "zt_bias_1.v").read_text()
+    assert "assign VBIAS = 1'b1;" in bias and "specify" not in bias
+    term = (tmp_path / "v" / "zt_term50_1.v").read_text()
+    assert "reg" not in term and "assign" not in term
+
+
+@pytest.mark.parametrize("y_delay, yn_delay, down", [(0.004, 0.0045, 5.0), (0.0045, 0.004, 5.05)])
+def test_pair_delay_takes_the_mean_in_either_order(tmp_path, y_delay, yn_delay, down):
+    # with Y late, the mean fall of 5.00 ps lies below the Y cell_fall table,
+    # which starts at 5.05 ps
+    _, cells = cells_of(library_text(tmp_path, y_delay, yn_delay))
+    pins = named(cells["zt_buf_1"], "pin")
+    delays = {related: edges for related, *edges in verilog.pair_delays(pins["Y"], pins["YN"])}
+    assert set(delays) == {"A", "AN"}
+    for edges in delays.values():
+        assert edges == pytest.approx([4.9, down])
+
+
+def test_pair_delay_between_tables_fails(tmp_path):
+    # YN 8 ps later than Y: the Y and YN tables share no delay
+    path = library_text(tmp_path, y_delay=0.004, yn_delay=0.012)
+    with pytest.raises(VerilogError, match="within both"):
+        verilog.write(path, PORTS, tmp_path / "v", "a test")
 
 
 def test_verilog_needs_matching_ports(tmp_path):
@@ -287,3 +393,29 @@ def test_input_capacitance_by_hand():
     hand = wiring + junction
     print(f"input capacitance {measured * 1e15:.2f} fF, by hand {hand * 1e15:.2f} fF")
     assert 1 / 1.5 < measured / hand < 1.5
+
+
+# ----------------------------------------------------------------------------
+# Hand calculation of the bias cell's power
+# ----------------------------------------------------------------------------
+
+RPPD_SHEET = 260.0        # ohm per square, res_typ of the kit
+VBE        = 0.88         # V, one npn13G2 emitter near 0.8 mA
+
+
+def test_bias_power_by_hand():
+    library, cells = cells_of(ROOT / "lib" / "zatrim_tt.lib")
+    maps = {str(name): float(value) for name, value in
+            (attribute.value for attribute in library.attributes if attribute.name == "voltage_map")}
+    measured = float(cells["zt_bias_1"]["cell_leakage_power"]) * 1e-9
+
+    # RREF and three RT in series carry the reference through QD and QR;
+    # RPD sets the follower current from VBIAS
+    rref = RPPD_SHEET * 13.95 / 1.5
+    rt = RPPD_SHEET * 5.35 / 2.5
+    rpd = RPPD_SHEET * 16.5 / 1.5
+    reference = (VDD - 2 * VBE) / (rref + 3 * rt)
+    follower = maps["VBIAS"] / rpd
+    hand = VDD * (reference + follower)
+    print(f"bias cell power {measured * 1e3:.2f} mW, by hand {hand * 1e3:.2f} mW")
+    assert 0.9 < measured / hand < 1.1

@@ -4,6 +4,12 @@
 
 module zt_bias_1 (VBIAS, VCC, VEE);
     output VBIAS;
+
+    // Rails and pins that the model does not read
+    // verilator lint_off UNUSEDSIGNAL
     inout  VCC;
     inout  VEE;
+    // verilator lint_on UNUSEDSIGNAL
+
+    assign VBIAS = 1'b1;
 endmodule

@@ -7,15 +7,38 @@ module zt_buf_1 (A, AN, Y, YN, VBIAS, VCC, VEE);
     input  AN;
     output Y;
     output YN;
+
+    // Rails and pins that the model does not read
+    // verilator lint_off UNUSEDSIGNAL
     input  VBIAS;
     inout  VCC;
     inout  VEE;
+    // verilator lint_on UNUSEDSIGNAL
 
-    assign Y = A;
-    assign YN = ~A;
+    reg    A_pair;
 
+    // The pair holds its state while both inputs are equal, and is x
+    // while either input is x or z. The hold is a latch on purpose.
+    // verilator lint_off LATCH
+    always @(A or AN)
+        case ({A, AN})
+            2'b10:   A_pair = 1'b1;
+            2'b01:   A_pair = 1'b0;
+            2'b00,
+            2'b11:   A_pair = A_pair;
+            default: A_pair = 1'bx;
+        endcase
+    // verilator lint_on LATCH
+
+    assign Y = A_pair;
+    assign YN = ~A_pair;
+
+    // verilator lint_off SPECIFYIGN
     specify
-        (A => Y) = (5.030, 5.530);
-        (A => YN) = (5.200, 5.660);
+        (A => Y) = (5.345, 5.365);
+        (A => YN) = (5.365, 5.345);
+        (AN => Y) = (5.345, 5.365);
+        (AN => YN) = (5.365, 5.345);
     endspecify
+    // verilator lint_on SPECIFYIGN
 endmodule

@@ -3,9 +3,13 @@
 `timescale 1ps/1fs
 
 module zt_term50_1 (A, AN, VBIAS, VCC, VEE);
+
+    // Rails and pins that the model does not read
+    // verilator lint_off UNUSEDSIGNAL
     input  A;
     input  AN;
     input  VBIAS;
     inout  VCC;
     inout  VEE;
+    // verilator lint_on UNUSEDSIGNAL
 endmodule

@@ -306,44 +306,70 @@ def _table(kind, grid):
     return table
 
 
-def _supplies():
-    return [
+# VBIAS is a pg_pin rather than a signal pin. OpenSTA 3.1.0 seeds the output
+# of a cell with no inputs with the default input activity, and charges it
+# switching power even where its function is the constant 1.
+RAIL_TYPE = "internal_power"
+
+# Both inputs of the pair are timed with the same tables, because the
+# characteriser drives A and AN with complementary edges of one transition.
+ARC_SENSES = {("Y", "A"): "positive_unate", ("Y", "AN"): "negative_unate",
+              ("YN", "A"): "negative_unate", ("YN", "AN"): "positive_unate"}
+
+
+def _supplies(bias=None):
+    """VCC and VEE, and the VBIAS rail with direction BIAS where the cell has one."""
+    groups = [
         _group("pg_pin", "VCC", [("voltage_name", "VCC"), ("pg_type", "primary_power")]),
         _group("pg_pin", "VEE", [("voltage_name", "VEE"), ("pg_type", "primary_ground")]),
     ]
+    if bias is not None:
+        groups.append(_group("pg_pin", "VBIAS", [("voltage_name", "VBIAS"),
+                                                 ("pg_type", RAIL_TYPE), ("direction", bias)]))
+    return groups
 
 
-def buffer_cell(area, grids, capacitance, bias_capacitance, leakage):
+def limits():
+    """Largest input transition and load of the tables, past which a timer extrapolates."""
+    return [("max_transition", SLEWS[-1]), ("max_capacitance", LOADS[-1])]
+
+
+def buffer_cell(area, grids, capacitance, leakage):
     """Liberty group of zt_buf_1 from its tables and measured input figures."""
-    inputs = [_group("pin", pin, [("direction", "input"), ("capacitance", round(value, 6))])
-              for pin, value in (("A", capacitance[0]), ("AN", capacitance[1]),
-                                 ("VBIAS", bias_capacitance))]
+    inputs = [_group("pin", pin, [("direction", "input"), ("capacitance", round(value, 6)),
+                                  limits()[0]])
+              for pin, value in (("A", capacitance[0]), ("AN", capacitance[1]))]
     outputs = []
-    for pin, function, sense in (("Y", '"A"', "positive_unate"), ("YN", '"!A"', "negative_unate")):
+    for pin, function in (("Y", '"A"'), ("YN", '"!A"')):
         grid = grids[pin.lower()]
-        timing = _group("timing", None, [("related_pin", '"A"'), ("timing_sense", sense)],
-                        [_table(kind, grid[kind]) for kind in
-                         ("cell_rise", "rise_transition", "cell_fall", "fall_transition")])
-        outputs.append(_group("pin", pin, [("direction", "output"), ("function", function)],
-                              [timing]))
+        timings = [_group("timing", None, [("related_pin", f'"{related}"'),
+                                           ("timing_sense", ARC_SENSES[(pin, related)])],
+                          [_table(kind, grid[kind]) for kind in
+                           ("cell_rise", "rise_transition", "cell_fall", "fall_transition")])
+                   for related in ("A", "AN")]
+        outputs.append(_group("pin", pin, [("direction", "output"), ("function", function)]
+                              + limits(), timings))
     return _group("cell", "zt_buf_1",
                   [("area", round(area, 4)), ("cell_leakage_power", round(leakage, 1))],
-                  _supplies() + inputs + outputs)
+                  _supplies("input") + inputs + outputs)
 
 
 def term_cell(area, capacitance):
-    """Liberty group of zt_term50_1; CAPACITANCE holds A, AN and VBIAS."""
+    """Liberty group of zt_term50_1; CAPACITANCE holds A and AN."""
     pins = [_group("pin", pin, [("direction", "input"), ("capacitance", round(value, 6))])
-            for pin, value in zip(("A", "AN", "VBIAS"), capacitance)]
-    return _group("cell", "zt_term50_1", [("area", round(area, 4))], _supplies() + pins)
+            for pin, value in zip(("A", "AN"), capacitance)]
+    return _group("cell", "zt_term50_1", [("area", round(area, 4))],
+                  _supplies("input") + pins)
 
 
-def bias_cell(area):
-    pin = _group("pin", "VBIAS", [("direction", "output")])
-    return _group("cell", "zt_bias_1", [("area", round(area, 4))], _supplies() + [pin])
+def bias_cell(area, leakage):
+    return _group("cell", "zt_bias_1",
+                  [("area", round(area, 4)), ("cell_leakage_power", round(leakage, 1))],
+                  _supplies("output"))
 
 
-def library(name, corner, cells):
+def library(name, corner, cells, bias_level):
+    """Library group of one corner; BIAS_LEVEL is VBIAS above VEE in V."""
     vdd = corner["vdd"]
     template = _group("lu_table_template", TEMPLATE, [
         ("variable_1", "input_net_transition"),
@@ -359,9 +385,52 @@ def library(name, corner, cells):
         ("default_operating_conditions", name),
         ("voltage_map", ("VCC", vdd)),
         ("voltage_map", ("VEE", 0)),
+        ("voltage_map", ("VBIAS", round(bias_level, 4))),
     ]
     return _group("library", f"zatrim_{name}", attributes, [conditions, template] + list(cells))
 
 
 def liberty_text(group, generator):
     return f"/* Generated by {generator} from ngspice runs on the extracted netlists. */\n\n{group}\n"
+
+
+# ----------------------------------------------------------------------------
+# Bias cell
+# ----------------------------------------------------------------------------
+
+def bias_deck(corner, netlist, name):
+    """Operating point of zt_bias_1 alone: its VCC current and VBIAS."""
+    vdd = corner["vdd"]
+    return f"""* characterise  zt_bias_1 at {name}
+{spice.header(corner)}
+.include {netlist}
+
+vsupply vcc     0      dc {vdd:g}
+vdut    vcc     vccdut dc 0
+xdut    vbias   vccdut 0 zt_bias_1
+
+.option gmin=1e-12
+
+.control
+version -s
+op
+let supply = i(vdut)
+let level = v(vbias)
+echo "characterise rail $&supply $&level"
+quit
+.endc
+.end
+"""
+
+
+def parse_bias_log(text):
+    """VCC current in A and VBIAS in V of the bias cell from its run log."""
+    rows = spice.tagged(text, "characterise", CharacteriseError)
+    found = [(number, fields[1:]) for number, fields in rows if fields and fields[0] == "rail"]
+    if len(found) != 1 or len(found[0][1]) != 2:
+        raise CharacteriseError("no complete 'characterise rail' row in the log")
+    number, fields = found[0]
+    supply, level = (spice.number(field, f"line {number}", CharacteriseError) for field in fields)
+    if supply <= 0:
+        raise CharacteriseError(f"line {number}: the bias cell draws no current from VCC")
+    return supply, level

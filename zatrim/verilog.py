@@ -5,9 +5,11 @@
 import pathlib
 import re
 
+import numpy as np
+
 SLEW_INDEX = 1            # 6 ps, about a zt_buf_1 output transition
 LOAD_INDEX = 0            # 1 fF beside the fanout-of-one load of the fixture
-SUPPLIES   = ("VCC", "VEE")
+PAIR_SUFFIX = "N"         # AN is the partner of A, YN of Y
 
 
 class VerilogError(RuntimeError):
@@ -22,11 +24,15 @@ def _liberty(path):
         raise VerilogError(str(error)) from None
 
 
-def _table_value(timing, kind):
+def _table(timing, kind):
     groups = timing.get_groups(kind)
     if len(groups) != 1:
         raise VerilogError(f"expected one {kind} table, found {len(groups)}")
-    values = groups[0].get_array("values")
+    return np.asarray(groups[0].get_array("values"), dtype=float)
+
+
+def _table_value(timing, kind):
+    values = _table(timing, kind)
     try:
         return float(values[SLEW_INDEX][LOAD_INDEX])
     except IndexError:
@@ -41,36 +47,140 @@ def expression(function):
     return text.replace("!", "~").replace("*", "&").replace("+", "|")
 
 
+# ----------------------------------------------------------------------------
+# Pairs
+# ----------------------------------------------------------------------------
+
+def pairs(names, inputs):
+    """(true, complement) pins of NAMES whose partner is in NAMES too."""
+    return [(name, name + PAIR_SUFFIX) for name in names
+            if name + PAIR_SUFFIX in names and name in inputs and name + PAIR_SUFFIX in inputs]
+
+
+def _timings(pin):
+    return {str(timing["related_pin"]).strip('"'): timing for timing in pin.get_groups("timing")}
+
+
+def pair_delays(true_pin, complement_pin):
+    """Delays in ps, (related, up, down), at which the output pair switches together.
+
+    Up is Y rising with YN falling. Each is the mean of the two single-ended
+    delays at the model's table entry, moved into the range that both of its
+    tables share where it lies outside.
+    """
+    found = []
+    true_arcs, complement_arcs = _timings(true_pin), _timings(complement_pin)
+    if set(true_arcs) != set(complement_arcs):
+        raise VerilogError(f"{true_pin.args[0]} and {complement_pin.args[0]} are timed from "
+                           f"different pins")
+    for related in true_arcs:
+        edges = []
+        for true_kind, complement_kind in (("cell_rise", "cell_fall"), ("cell_fall", "cell_rise")):
+            tables = (_table(true_arcs[related], true_kind),
+                      _table(complement_arcs[related], complement_kind))
+            low = max(table.min() for table in tables)
+            high = min(table.max() for table in tables)
+            if low > high:
+                raise VerilogError(f"no delay from {related} lies within both the "
+                                   f"{true_pin.args[0]} {true_kind} and the "
+                                   f"{complement_pin.args[0]} {complement_kind} table")
+            delay = np.mean([_table_value(true_arcs[related], true_kind),
+                             _table_value(complement_arcs[related], complement_kind)])
+            edges.append(float(np.clip(delay, low, high)) * 1e3)
+        found.append((related, *edges))
+    return found
+
+
+def _pair_state(true_name, complement_name, held):
+    return [
+        f"    reg    {held};",
+        "",
+        "    // The pair holds its state while both inputs are equal, and is x",
+        "    // while either input is x or z. The hold is a latch on purpose.",
+        "    // verilator lint_off LATCH",
+        f"    always @({true_name} or {complement_name})",
+        f"        case ({{{true_name}, {complement_name}}})",
+        f"            2'b10:   {held} = 1'b1;",
+        f"            2'b01:   {held} = 1'b0;",
+        f"            2'b00,",
+        f"            2'b11:   {held} = {held};",
+        f"            default: {held} = 1'bx;",
+        "        endcase",
+        "    // verilator lint_on LATCH",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Modules
+# ----------------------------------------------------------------------------
+
 def module(cell, ports):
     """Verilog text of one Liberty cell group, with ports in the order PORTS."""
     name = cell.args[0]
     pins = {str(group.args[0]): group for group in cell.get_groups("pin")}
-    known = set(pins) | set(SUPPLIES)
-    if set(ports) != known:
+    rails = {str(group.args[0]): group for group in cell.get_groups("pg_pin")}
+    known = set(pins) | set(rails)
+    if set(ports) != known or len(ports) != len(known):
         raise VerilogError(f"{name}: ports {sorted(ports)} differ from Liberty's {sorted(known)}")
 
-    declarations, assigns, paths = [], [], []
-    for port in ports:
-        if port in SUPPLIES:
-            declarations.append(f"    inout  {port};")
-            continue
-        pin = pins[port]
-        direction = str(pin["direction"])
-        declarations.append(f"    {'input ' if direction == 'input' else 'output'} {port};")
-        function = pin["function"]
-        if function is not None:
-            assigns.append(f"    assign {port} = {expression(str(function))};")
-        for timing in pin.get_groups("timing"):
-            related = str(timing["related_pin"]).strip('"')
-            rise = _table_value(timing, "cell_rise") * 1e3
-            fall = _table_value(timing, "cell_fall") * 1e3
-            paths.append(f"        ({related} => {port}) = ({rise:.3f}, {fall:.3f});")
+    directions = {port: str(pins[port]["direction"]) for port in pins}
+    directions.update({port: str(rails[port]["direction"] or "inout") for port in rails})
+    inputs = {port for port, direction in directions.items() if direction == "input"}
+    input_pairs = pairs(list(pins), inputs)
+    output_pairs = pairs(list(pins), set(pins) - inputs)
+    paired = {port for pair in output_pairs for port in pair}
 
-    lines = [f"module {name} ({', '.join(ports)});", *declarations]
+    functions = " ".join(str(group["function"]) for group in pins.values()
+                         if group["function"] is not None)
+    states, assigns, paths, read = [], [], [], set()
+    held = {}
+    for true_name, complement_name in input_pairs:
+        if not re.search(rf"\b({true_name}|{complement_name})\b", functions):
+            continue
+        held[true_name] = f"{true_name}_pair"
+        states += _pair_state(true_name, complement_name, held[true_name])
+        read |= {true_name, complement_name}
+
+    for port in ports:
+        if port in rails and directions[port] == "output":
+            assigns.append(f"    assign {port} = 1'b1;")
+        if port not in pins or pins[port]["function"] is None:
+            continue
+        text = expression(str(pins[port]["function"]))
+        read |= set(re.findall(r"[A-Za-z_]\w*", text))
+        for true_name, state in held.items():
+            text = re.sub(rf"\b{true_name}\b", state, text)
+        assigns.append(f"    assign {port} = {text};")
+
+    for true_name, complement_name in output_pairs:
+        for related, up, down in pair_delays(pins[true_name], pins[complement_name]):
+            paths.append(f"        ({related} => {true_name}) = ({up:.3f}, {down:.3f});")
+            paths.append(f"        ({related} => {complement_name}) = ({down:.3f}, {up:.3f});")
+    for port in ports:
+        if port in pins and port not in paired:
+            for related, timing in _timings(pins[port]).items():
+                rise = _table_value(timing, "cell_rise") * 1e3
+                fall = _table_value(timing, "cell_fall") * 1e3
+                paths.append(f"        ({related} => {port}) = ({rise:.3f}, {fall:.3f});")
+
+    words = {"input": "input ", "output": "output", "inout": "inout "}
+    used = [f"    {words[directions[port]]} {port};" for port in ports
+            if directions[port] == "output" or port in read]
+    unread = [f"    {words[directions[port]]} {port};" for port in ports
+              if directions[port] != "output" and port not in read]
+    lines = [f"module {name} ({', '.join(ports)});", *used]
+    if unread:
+        lines += ["", "    // Rails and pins that the model does not read",
+                  "    // verilator lint_off UNUSEDSIGNAL", *unread,
+                  "    // verilator lint_on UNUSEDSIGNAL"]
+    if states:
+        lines += ["", *states]
     if assigns:
         lines += ["", *assigns]
     if paths:
-        lines += ["", "    specify", *paths, "    endspecify"]
+        # Verilator keeps no path delays and says so for every path
+        lines += ["", "    // verilator lint_off SPECIFYIGN", "    specify", *paths,
+                  "    endspecify", "    // verilator lint_on SPECIFYIGN"]
     lines.append("endmodule")
     return "\n".join(lines)
 
