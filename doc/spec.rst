@@ -358,14 +358,88 @@ are those of the sign-off arcs check.
 The input capacitance of A and AN is the imaginary part of the input
 admittance at 1 GHz with A and AN driven in opposite phase, so the coupling
 between the two pins counts twice. The real part, the 125 Ω input
-resistor, is not a capacitance and is left out. VBIAS is measured the same
-way through a 0 V source from the rail. cell_leakage_power is the cell's
-own VCC current times vdd, 50.4 mW at tt, which includes the input
-resistor's current on the low input, as in a chain of buffers.
+resistor, is not a capacitance and is left out. The run also measures
+VBIAS the same way through a 0 V source from the rail, but the Liberty
+carries no VBIAS capacitance, because it states VBIAS as a rail (see
+section 4.5). cell_leakage_power is the cell's own VCC current times vdd,
+50.4 mW at tt, which includes the input resistor's current on the low
+input, as in a chain of buffers. For zt_bias_1 it is the VCC current times vdd at the
+operating point of the extracted cell alone, in a run of its own, which
+also gives the VBIAS level of the library's voltage_map.
 
-The Verilog models in verilog/ are written from lib/zatrim_tt.lib. Their
-specify delays are the table entries at an input transition of 6 ps (about
-a zt_buf_1 output transition) and a load of 1 fF.
+4.5  Liberty
+------------
+
+The Liberty states the limits of its tables, both inputs of the pair and
+the bias rail as listed below. The figures are those of lib/zatrim_tt.lib
+and lib/zatrim_slow.lib.
+
+=====================  ==================  ======================  ======================
+Attribute              Pins                tt                      slow
+=====================  ==================  ======================  ======================
+max_transition         A, AN, Y, YN        0.05 ns                 0.05 ns
+max_capacitance        Y, YN               0.04 pF                 0.04 pF
+arcs from AN           Y, YN               negative, positive      negative, positive
+                                           unate                   unate
+pg_pin VBIAS           every cell          internal_power          internal_power
+voltage_map VBIAS      library             2.3142 V                2.1889 V
+cell_leakage_power     zt_bias_1           8.45 mW                 6.87 mW
+=====================  ==================  ======================  ======================
+
+max_transition is the largest input transition of the tables and
+max_capacitance their largest load, so that OpenSTA reports a load or a
+transition past the tables instead of extrapolating. The output limit is
+the input-transition index rather than the largest output transition in
+the tables (29 ps), because every cell on a net reads its slew on that
+axis. An output within max_capacitance, driven within max_transition,
+stays below 29 ps, so a limit there would only repeat max_capacitance. The
+load is the total capacitance on Y or YN as the timer counts it.
+
+The arcs from AN carry the tables of the arcs from A with the opposite
+sense. The characteriser drives A and AN with complementary edges of equal
+transition, so a falling AN is the run of a rising A. The sign-off arcs
+check simulates the AN arcs on their own at both corners.
+
+VBIAS is a static rail, so it is a pg_pin, driven by zt_bias_1 (direction
+output) and read by zt_buf_1 and zt_term50_1 (direction input). OpenSTA
+3.1.0 seeds the output of a cell with no inputs with the default input
+activity, and charges it switching power even where the pin's function is
+the constant 1 or set_case_analysis holds it at 1. With VBIAS as a signal
+pin, report_power gave zt_bias_1 2.33 mW of switching power at a 50 ps
+clock and an input activity of 0.5. As a pg_pin it carries none, and the
+bias cell's own power is its cell_leakage_power. tests/test_views.py runs
+these checks in OpenSTA.
+
+4.6  Verilog Model
+------------------
+
+The Verilog models in verilog/ are written from lib/zatrim_tt.lib. In
+zt_buf_1, Y and YN follow one state taken from the pair A and AN, as
+listed below.
+
+================  ================  =========  =========
+A                 AN                Y          YN
+================  ================  =========  =========
+1                 0                 1          0
+0                 1                 0          1
+equal to AN       equal to A        held       held
+x or z            any               x          x
+any               x or z            x          x
+================  ================  =========  =========
+
+A skewed input edge therefore switches the outputs once, when A and AN
+differ again, and Y and YN switch at the same time, so they never read the
+same value. The delay of each edge is the mean of the two single-ended
+delays at an input transition of 6 ps (about a zt_buf_1 output transition)
+and a load of 1 fF, moved to the nearest entry of a table it stands for
+where it lies outside that table. At tt a rising pair switches both
+outputs after 5.345 ps, where the tables give 5.03 ps for Y and 5.66 ps for
+YN, and a falling pair after 5.365 ps. The paths from A and from AN carry
+the same delays. Icarus Verilog applies them with ``-gspecify``.
+
+zt_bias_1 drives VBIAS to 1. zt_buf_1 and zt_term50_1 read neither VBIAS
+nor their supplies, so they work with VBIAS at z, as in the sign-off logic
+check. zt_term50_1 has no logic.
 
 5  Bias Generator zt_bias_1
 ===========================

@@ -16,6 +16,9 @@ The kit is built and checked with the following tools, which must be on the PATH
 | ngspice 45 | benches, with the PDK's `.spiceinit` |
 | Magic and Netgen | extraction and LVS inside `signoff` |
 | Python 3.11 with numpy, scipy and pytest | benches, writers and tests (`requirements.txt`) |
+| OpenSTA (`sta`) | Liberty tests: table limits, arcs from AN, power of the bias rail |
+| Icarus Verilog 13 | chain test of the Verilog models (`iverilog -gspecify`) |
+| Verilator 5 | lint of the Verilog models (`verilator --lint-only -Wall`) |
 | `signoff` | the sign-off command |
 
 Parasitics can be extracted by Magic or by klayout-pex. The package registry serves klayout-pex only for Python 3.12 and newer, while the project's tools run on Python 3.11, so klayout-pex is not used. Every cell is extracted by Magic through `signoff extract`, and the current-mode cells with wire resistance (`parasitics = "rc"`). Magic adds no resistance to the wires that reach an npn13G2 terminal.
@@ -23,6 +26,16 @@ Parasitics can be extracted by Magic or by klayout-pex. The package registry ser
 ## Sign-off
 
 The sign-off tool is the command `signoff`, configured by `signoff/zatrim.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is a signed-off result. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, the list of what is not built or not met yet.
+
+## Verilog Lint
+
+Every model in `verilog/` passes `verilator --lint-only -Wall`, which `tests/test_views.py` runs. The generator turns three warnings off around the lines that raise them, for the reasons below:
+
+| Warning | Lines | Reason |
+|---|---|---|
+| UNUSEDSIGNAL | VCC, VEE, VBIAS inputs, and the pins of zt_term50_1 | the models do not read rails, and the termination has no logic |
+| LATCH | the pair state of zt_buf_1 | the state holds while A and AN are equal, on purpose |
+| SPECIFYIGN | the specify block | Verilator keeps no path delays, and Icarus Verilog applies them |
 
 ## Commands
 
