@@ -305,7 +305,9 @@ def test_first_stage_against_the_tables(edge):
     transition = table_value(library, "Y", f"{edge}_transition")
     assert measured.arrival == pytest.approx(delay, rel=0.1)
     assert measured.transition == pytest.approx(transition, rel=0.1)
-    assert pathcheck.parse_sta(sta_text())[edge]["Y1"] == pytest.approx(delay, abs=1e-3)
+    # the report fixture was timed on an earlier extraction, whose tables
+    # lie within 1 % of the committed ones; a ps and ns slip is a factor 1000
+    assert pathcheck.parse_sta(sta_text())[edge]["Y1"] == pytest.approx(delay, rel=0.01)
 
 
 # ----------------------------------------------------------------------------

@@ -7,17 +7,38 @@ module zt_buf_1 (A, AN, Y, YN, VBIAS, VCC, VEE);
     input  AN;
     output Y;
     output YN;
+
+    // Rails and pins that the model does not read
+    // verilator lint_off UNUSEDSIGNAL
     input  VBIAS;
     inout  VCC;
     inout  VEE;
+    // verilator lint_on UNUSEDSIGNAL
 
-    assign Y = A & ~AN;
-    assign YN = ~A | AN;
+    reg    A_pair;
 
+    // The pair holds its state while both inputs are equal, and is x
+    // while either input is x or z. The hold is a latch on purpose.
+    // verilator lint_off LATCH
+    always @(A or AN)
+        case ({A, AN})
+            2'b10:   A_pair = 1'b1;
+            2'b01:   A_pair = 1'b0;
+            2'b00,
+            2'b11:   A_pair = A_pair;
+            default: A_pair = 1'bx;
+        endcase
+    // verilator lint_on LATCH
+
+    assign Y = A_pair;
+    assign YN = ~A_pair;
+
+    // verilator lint_off SPECIFYIGN
     specify
-        (A => Y) = (4.856, 5.401);
-        (AN => Y) = (4.856, 5.401);
-        (A => YN) = (5.016, 5.531);
-        (AN => YN) = (5.016, 5.531);
+        (A => Y) = (5.191, 5.209);
+        (A => YN) = (5.209, 5.191);
+        (AN => Y) = (5.191, 5.209);
+        (AN => YN) = (5.209, 5.191);
     endspecify
+    // verilator lint_on SPECIFYIGN
 endmodule
