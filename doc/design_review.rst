@@ -228,6 +228,73 @@ signoff/pending.
      - The rows path_error and path_term_error on the extracted chain at tt
        and slow. The stage into zt_term50_1 stays outside the limit:
        pending zatrim:spec:path_term_error.
+   * - 21
+     - The extracted zt_bias_1 left VBIAS at 2.189 V at slow, 125 °C and
+       4.94 V, under the 2.20 V floor, with the replica 10 µA above its
+       floor there and 17 µA below its ceiling at tt and 5.46 V, because the
+       reference current followed the supply by about 15 %.
+     - moderate
+     - The reference splits into RREF through the diode QD and RX straight
+       into the replica, which follows the supply less, and both chains are
+       made of segments as long as the buffer's input resistor, so their
+       contact share matches the loads and the current loses less at wcs
+       and at 125 °C. QF has two emitters to run QD's density. The windows
+       are unchanged (*zatrim Cell Specification*, section 5).
+     - The rows bias_vbias and bias_replica on the extracted cell at both
+       corners and both supplies. The least distance to each edge of both
+       windows is tabled by the bias bench's script in section 5.2. The
+       hand check in tests/test_biasdc.py computes the replica current from
+       both chains.
+   * - 22
+     - Eight mismatch samples of the six-bit schematic bent the code curve:
+       in one the rising steps fell from 78 fs to 10.5 fs and the falling
+       steps rose from 57 fs to 165 fs, and the worst nonlinearity reached
+       1.5 LSB. A row sampled only at carries misses the ends.
+     - serious
+     - Mismatch rows sweep every code and are judged at three sigma about
+       the mean; a failing cell is changed, not the rows.
+     - Not yet built: the sampled rows come with the issue on zt_pdly_1 over
+       mismatch and duty cycle.
+   * - 23
+     - A duty-cycle error of about 17 fs costs half a bit at 120 GS/s, and
+       the extracted zt_buf_1 already differs by 77 fs between its edges
+       without self-heating, and the interpolator by up to 1.04 ps over
+       mismatch.
+     - serious
+     - Every current-mode cell tables its duty-cycle distortion without and
+       with mismatch, the study states the limit, and a duty-cycle trim
+       cell joins the first release after the selector.
+     - Not yet built: the duty-cycle bench comes with the issue on
+       zt_pdly_1 over mismatch and duty cycle.
+   * - 24
+     - The planned interpolator headroom, sweeps, mismatch samples, faults
+       and a routed block added up to about 81 CPU-minutes before
+       extraction, against 120 on two cores.
+     - serious
+     - Each change that adds simulation is timed on two cores, and the
+       times stand in a table of the specification. The headroom deck runs
+       one operating point per code and the second gmin only at the code
+       extremes.
+     - The run-time tables of *zatrim Cell Specification*, section 10,
+       written from each timed run of CI on two cores.
+   * - 25
+     - signoff's routed check needs every row cell as drawn, but the plan
+       built zt_demo six steps after its cells, so the check stood failing
+       in between.
+     - moderate
+     - zt_demo is built right after the repairs, from the four central
+       cells, and every later row cell joins it in the change that draws it.
+     - Not yet built: pending zatrim:routed, taken by the issue that routes
+       zt_demo.
+   * - 26
+     - Each zt_pdly_1 draws 26 µA to 29 µA from VBIAS for its VCAS divider,
+       more than a buffer's base current at β of 1200, and the plan counted
+       only base currents on the track.
+     - moderate
+     - The VBIAS drop counts every DC load on the track from the operating
+       point.
+     - Not yet built: pending zatrim:spec:rail_drop_vbias, taken by the
+       issue on the rail drop of zt_demo.
    * - 27
      - The code sweep of the extracted zt_pdly_1 at tt: the steps fall from
        the bottom codes to the top, and the delay no longer grows over the

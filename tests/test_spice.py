@@ -91,3 +91,13 @@ def test_a_transient_counts_once_it_reaches_its_stop(tmp_path, stop, flag):
             spice.run(text, tmp_path, "transient")
         output = (tmp_path / "transient.out").read_text()
     assert f"flag {flag}" in output
+
+
+def test_one_thread_per_run(tmp_path):
+    # ngspice takes its OpenMP thread count from num_threads, not from
+    # OMP_NUM_THREADS, so the run's own .spiceinit must set it
+    deck = ("* threads\nr1 a 0 1k\nv1 a 0 dc 1\n.control\nop\n"
+            "echo \"threads $num_threads\"\n.endc\n.end\n")
+    output = spice.run(deck, tmp_path, "threads")
+    assert "threads 1" in output.splitlines()
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
