@@ -18,7 +18,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from zatrim.report import simple_table  # noqa: E402
+from zatrim.report import simple_table, spliced as splice_marks  # noqa: E402
 
 DOC     = ROOT / "doc" / "spec.rst"
 CONFIG  = ROOT / "signoff" / "zatrim.toml"
@@ -122,11 +122,11 @@ def tables(found, windows):
 
 
 def spliced(document, block):
-    if document.count(BEGIN) != 1 or document.count(END) != 1:
+    """DOCUMENT with the text between the marks replaced by BLOCK."""
+    text = splice_marks(document, block, BEGIN, END)
+    if text is None:
         raise BiasTableError("the document must hold each bias-table mark exactly once")
-    head, rest = document.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + block + tail
+    return text
 
 
 def main(argv=None):

@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 from zatrim import pathcheck, spice  # noqa: E402
 from zatrim.pathcheck import PathError  # noqa: E402
-from zatrim.report import simple_table  # noqa: E402
+from zatrim.report import simple_table, spliced as splice_marks  # noqa: E402
 
 CONFIG    = ROOT / "signoff" / "zatrim.toml"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -146,11 +146,11 @@ def table(rows):
 
 
 def spliced(document, block):
-    if document.count(BEGIN) != 1 or document.count(END) != 1:
+    """DOCUMENT with the text between the marks replaced by BLOCK."""
+    text = splice_marks(document, block, BEGIN, END)
+    if text is None:
         raise PathError("the document must hold each path-check mark exactly once")
-    head, rest = document.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + block + tail
+    return text
 
 
 def main(argv=None):

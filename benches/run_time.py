@@ -16,7 +16,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from zatrim.report import simple_table  # noqa: E402
+from zatrim.report import simple_table, spliced as splice_marks  # noqa: E402
 
 DOC     = ROOT / "doc" / "spec.rst"
 BEGIN   = ".. Run-time tables begin: written by python3 benches/run_time.py; do not edit."
@@ -83,11 +83,10 @@ def tables(found, check_times, cores):
 
 def spliced(document, block):
     """DOCUMENT with the text between the marks replaced by BLOCK."""
-    if document.count(BEGIN) != 1 or document.count(END) != 1:
+    text = splice_marks(document, block, BEGIN, END)
+    if text is None:
         raise RunTimeError("the document must hold each run-time mark exactly once")
-    head, rest = document.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + block + tail
+    return text
 
 
 def main(argv=None):

@@ -26,3 +26,13 @@ def describe_corner(corner, supply=False):
     if supply:
         text += f" and vdd = {corner['vdd']:g} V"
     return text
+
+
+def spliced(document, block, begin, end):
+    """DOCUMENT with the text from BEGIN to END replaced by BLOCK, or None
+    unless each mark stands in it exactly once."""
+    if document.count(begin) != 1 or document.count(end) != 1:
+        return None
+    head, rest = document.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + block + tail
