@@ -137,6 +137,13 @@ def document(runs, libraries, kit, corners, date):
         "factor of 1.5. The power is that of the cell alone from VCC and does "
         "not depend on the toggle rate.",
 
+        "A and AN are driven by ideal voltage ramps, 5 ps from 20 % to 80 % "
+        "(above 30 GHz each ramp lasts a quarter period), and the small-signal "
+        "run takes V(Y) − V(YN) against V(A) − V(AN). The transitions, the "
+        "toggle rate and the bandwidth therefore leave out the input pole of the "
+        "buffer's own 125 Ω loads. A zt_buf_1 driven by another current-mode "
+        "cell, as in a chain, toggles lower and has less bandwidth.",
+
         "The comparison with the kit's sg13g2_buf_1 below takes both delays from "
         f"the Liberty tables at an input transition of {SLEW * 1e3:g} ps (the "
         f"kit's smallest) and a load of {LOAD * 1e3:g} fF, zt_buf_1 at {typical} and "

@@ -10,9 +10,9 @@ requirements and the plan. Findings 13 to 19 come from two later readings
 of the changed plan and specification, each checked by the shortest run
 that shows it. Findings 20 to 26 of the third review are taken up with the
 repairs that they name. Finding 27 comes from the code sweep of the drawn
-zt_pdly_1 on its extracted netlist. Each finding below gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers
-it. Where nothing covers a finding yet, the row names its pending row in
+zt_pdly_1 on its extracted netlist, and finding 28 from a reading of the
+documents. Each finding below gives the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it. Where nothing covers a finding yet, the row names its pending row in
 signoff/pending.
 
 .. list-table::
@@ -315,3 +315,10 @@ signoff/pending.
        switch pair. Each needs the fresh review of a changed architecture.
      - The row pdly_monotonic on the extracted cell at tt and slow: pending
        zatrim:spec:pdly_monotonic.
+   * - 28
+     - The datasheet gave zt_buf_1's rate, bandwidth and transitions without
+       their ideal drive; zt_demo was listed as not started.
+     - minor
+     - The datasheet and specification name the drive; zt_demo is listed as
+       routed.
+     - The cell-state test; the drive is text only.

@@ -14,7 +14,8 @@ that share the supply rails, the bias track and the substrate guard ring.
 The cells of the first release are listed below with their state. A drawn
 cell has a schematic and a layout that pass the sign-off command's LVS, a
 designed cell has a schematic only, and a cell that is not started has
-neither.
+neither. A routed block is placed and routed by OpenROAD from drawn cells
+and checked as a whole by the sign-off run (*zatrim Routed Block zt_demo*).
 
 =============  ======================================================  ===========
 Cell           Function                                                State
@@ -28,7 +29,7 @@ zt_fill_1      Guard-ring fill, one site                               not start
 zt_fill_4      Guard-ring fill, four sites                             not started
 zt_end_1       Row end cell closing the guard ring                     not started
 zt_sel21_1     Clocked-selector 2:1 stage, Y = CK ? A : B              not started
-zt_demo        Routed demonstration block of the drawn cells           not started
+zt_demo        Routed demonstration block of the drawn cells           routed
 =============  ======================================================  ===========
 
 2  Supply and Corners
@@ -365,6 +366,9 @@ a net. The characteriser and the sign-off arcs check use this fixture, and
 zt_pdly_1 has the same one. The benches buf_tran, buf_rate and headroom
 state the buffer at a real load, so they hold a second zt_buf_1 as the
 fanout-of-one load, whose outputs go to VCC through the same resistors.
+They drive A and AN from ideal voltage sources, so the transitions, toggle
+rate and bandwidth that they give leave out the input pole that the
+buffer's own 125 Ω loads make with the capacitance on A and AN in a chain.
 The operating point of every device, and the headroom over both corners,
 −40 °C and 125 °C, and 4.94 V and 5.46 V, are listed in *Headroom at
 Schematic Level*. With the bias cell in place the tail QT keeps its VCE

@@ -173,7 +173,9 @@ def test_cell_states_follow_the_sources():
     for name, state in states.items():
         layout = (ROOT / "zatrim" / "layout" / f"{name}.py").is_file()
         schematic = (ROOT / "xschem" / f"{name}.sch").is_file()
-        expected = "drawn" if layout and schematic else "designed" if schematic else "not started"
+        routed = (ROOT / "block" / f"{name}.tcl").is_file()
+        expected = ("routed" if routed else "drawn" if layout and schematic
+                    else "designed" if schematic else "not started")
         assert state == expected, name
 
 
