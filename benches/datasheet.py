@@ -129,6 +129,14 @@ def document(runs, libraries, kit, corners, date):
 
         buffer_table(runs, libraries, corners),
 
+        "A and AN are driven by ideal voltage ramps, 5 ps from 20 % to 80 % "
+        "(above 30 GHz each ramp lasts a quarter period), and the bandwidth's "
+        "small-signal run takes V(Y) − V(YN) against V(A) − V(AN). The "
+        "transitions, the toggle rate and the bandwidth therefore leave out the "
+        "input pole of the buffer's own 125 Ω loads. A zt_buf_1 driven by "
+        "another current-mode cell, as in a chain, toggles lower and has less "
+        "bandwidth.",
+
         "The maximum toggle rate is the highest rate at which the single-ended "
         "swing stays at or above 0.7 of its low-rate value. It is cross-checked "
         "against the −3 dB bandwidth of V(Y) − V(YN) from a small-signal run of "
@@ -136,13 +144,6 @@ def document(runs, libraries, kit, corners, date):
         "the rate is 1.327 times the bandwidth, and the two must agree within a "
         "factor of 1.5. The power is that of the cell alone from VCC and does "
         "not depend on the toggle rate.",
-
-        "A and AN are driven by ideal voltage ramps, 5 ps from 20 % to 80 % "
-        "(above 30 GHz each ramp lasts a quarter period), and the small-signal "
-        "run takes V(Y) − V(YN) against V(A) − V(AN). The transitions, the "
-        "toggle rate and the bandwidth therefore leave out the input pole of the "
-        "buffer's own 125 Ω loads. A zt_buf_1 driven by another current-mode "
-        "cell, as in a chain, toggles lower and has less bandwidth.",
 
         "The comparison with the kit's sg13g2_buf_1 below takes both delays from "
         f"the Liberty tables at an input transition of {SLEW * 1e3:g} ps (the "

@@ -12,8 +12,8 @@ that shows it. Findings 20 to 26 of the third review are taken up with the
 repairs that they name. Finding 27 comes from the code sweep of the drawn
 zt_pdly_1 on its extracted netlist, and finding 28 from a reading of the
 documents. Each finding below gives the failing case, its severity, the fix
-or the reason for none, and the test or run that covers it. Where nothing covers a finding yet, the row names its pending row in
-signoff/pending.
+or the reason for none, and the test or run that covers it. Where nothing
+covers a finding yet, the row names its pending row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
