@@ -865,8 +865,8 @@ term_density         current per um of rppd width in each leg, driven by a zt_bu
 path_error           OpenSTA arrival against ngspice through a chain of zt_buf_1, at the outputs that drive a zt_buf_1             ≤ 5 %          1.946 to 2.466       met
 path_term_error      the same at the last stage, whose outputs drive zt_term50_1                                                   ≤ 5 %          6.116 to 6.577       missed, pending
 pdly_monotonic       codes whose delay does not exceed the code below                                                              ≤ 0 codes      0 to 3               missed, pending
-pdly_largest_step    largest step between neighbouring codes, either edge                                                          ≤ 300 fs       140.8 to 159.6       met
-pdly_nonlinearity    worst step nonlinearity, reported per code                                                                    ≤ 1 LSB        0.8594 to 1.126      missed, stretch
+pdly_largest_step    largest step between neighbouring codes, either edge                                                          ≤ 300 fs       140.6 to 159.8       met
+pdly_nonlinearity    worst step nonlinearity, reported per code                                                                    ≤ 1 LSB        0.8586 to 1.125      missed, stretch
 dec_unpowered        tail switches on with VDD at VEE or EN low                                                                    ≤ 0 switches                        not built
 wiring_current       current-mode nets above the metal or cut current limit                                                        ≤ 0 nets       0                    met
 rail_drop_vee        VEE drop between the bias cell and any tail                                                                   ≤ 15 mV                             not built

@@ -149,8 +149,9 @@ def draw(output):
     # A: RREF to the QD diode and the QF base
     # ------------------------------------------------------------------------
 
-    # one bar right of the emitters joins both bases and the QD collector
-    lane = (COLUMN + 0.55, COLUMN + 1.55)
+    # one bar right of the emitters joins both bases and the QD collector;
+    # it keeps 0.22 um from the emitter's Metal1 (M1.e, a wide line)
+    lane = (COLUMN + 0.57, COLUMN + 1.55)
     collector_pad(cell, qd)
     cell.stub("Metal1", lane[0], qd["B"].bottom, lane[1], qf["B"].top)
     tap = Box(lane[1] + 1.19, A_LANE[0], lane[1] + 2.15, A_LANE[1])

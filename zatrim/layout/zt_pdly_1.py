@@ -33,7 +33,8 @@ SELECT_PINS = 636.00        # centre of the first select pin
 # Metal3 tracks, bottom and top. The tail lines are kept apart from each
 # other and from VCAS, and narrow along the bank with the current they
 # carry, because their capacitance slows the switch pairs' common emitters.
-TAIL        = {"B": 6.90, "A": 10.90}    # bottom of each tail line
+# Tail line B crosses front end A 0.24 um (Mn.e) above its XA and XB bands.
+TAIL        = {"B": 6.91, "A": 10.90}    # bottom of each tail line
 TAIL_UNIT   = 2.8 / 63      # mA per unit source, tt, 125 C, 5.46 V, rounded up
 TAIL_MARGIN = 1.10
 VCAS        = (13.00, 13.30)
