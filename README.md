@@ -43,7 +43,7 @@ Parasitics can be extracted by Magic or by klayout-pex. The package registry ser
 
 The sign-off tool is the command `signoff`, configured by `signoff/zatrim.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is a signed-off result. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, the list of what is not built or not met yet.
 
-The kit's KLayout deck, which `signoff` runs for DRC, abutment and the routed block, reports an M1.e, M1.f, Mn.e or Mn.f violation only where one of the two lines is narrow: it checks the metal against its own wide part, and where both lines are wide, each is in both layers and its own copy shields the pair. The own check `python3 -m zatrim.layout.widespace GDS ...` measures these four rules with the kit's figures, and `tests/test_widespace.py` runs it on every row cell, on the side and rail junctions of every pair of row cells in each flip, and on zt_demo.
+The kit's KLayout deck, which `signoff` runs for DRC, abutment and the routed block, reports an M1.e, M1.f, Mn.e or Mn.f violation only where one of the two lines is narrow: it checks the metal against its own wide part, and where both lines are wide, each is in both layers and its own copy shields the pair. The own check `python3 -m zatrim.layout.widespace GDS ...` measures these four rules with the kit's figures, and `tests/test_widespace.py` runs it on every row cell, on every pair of row cells side by side in each flip, with the second also flipped above and below the first at the same left side, and on zt_demo.
 
 ## Verilog Lint
 
