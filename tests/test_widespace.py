@@ -207,7 +207,8 @@ def built(*targets):
 
 @pytest.fixture(scope="module")
 def cells(rules):
-    """Each row cell's metal regions by metal, and its width, in dbu."""
+    """Each row cell's metal regions by metal, and its width from its
+    prBoundary, in dbu."""
     found = {}
     for name, path in zip(ROW, built(*(f"build/gds/{name}.gds" for name in ROW))):
         layout = db.Layout()
@@ -216,38 +217,49 @@ def cells(rules):
         metals = {}
         for _, metal, layer, *_ in rules:
             index = layout.find_layer(*layer)
-            metals[metal] = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
-        found[name] = (metals, top.bbox().width())
+            # merged() copies the shapes: a region read straight from the
+            # layout is empty once the layout is gone
+            metals[metal] = db.Region(top.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+        boundary = db.Region(top.begin_shapes_rec(layout.find_layer(*template.LAYERS["prBoundary"]))).bbox()
+        assert boundary.left == 0 and boundary.bottom == 0 and boundary.height() == um(template.HEIGHT)
+        found[name] = (metals, boundary.width())
+    del layout
+    assert all(metals["Metal1"].count() for metals, _ in found.values())
     return found
 
 
 @pytest.mark.parametrize("name", ROW)
 def test_cell_is_clean(rules, name):
-    assert widespace.check_gds(ROOT / "build" / "gds" / f"{name}.gds", rules) == []
+    path, = built(f"build/gds/{name}.gds")
+    assert widespace.check_gds(path, rules) == []
 
 
 def junction_findings(rules, cells, left, right, mirror_left, mirror_right):
-    """Findings within 12 um of the side junction of LEFT and RIGHT, each
+    """Findings within 10 um of the side junction of LEFT and RIGHT, each
     possibly mirrored, and of the rail junctions with RIGHT flipped above and
-    below LEFT."""
-    height = um(template.HEIGHT)
+    below LEFT. Each window cuts the metal across the junction only, 12 um
+    from it, and findings at the cut are dropped."""
+    height, reach, keep = um(template.HEIGHT), um(12), um(10)
     (left_metal, left_width), (right_metal, right_width) = cells[left], cells[right]
     place_left = db.Trans(db.Trans.M90, left_width, 0) if mirror_left else db.Trans()
     side = db.Trans(db.Trans.M90, left_width + right_width, 0) if mirror_right else db.Trans(left_width, 0)
     flip = db.Trans(db.Trans.R180, right_width, 0) if mirror_right else db.Trans(db.Trans.M0, 0, 0)
     above, below = db.Trans(0, 2 * height) * flip, flip
-    windows = [
-        (side, box(left_width * DBU - 12, -1, left_width * DBU + 12, template.HEIGHT + 1)),
-        (above, box(-1, template.HEIGHT - 12, max(left_width, right_width) * DBU + 1, template.HEIGHT + 12)),
-        (below, box(-1, -12, max(left_width, right_width) * DBU + 1, 12)),
+    wide, tall = left_width + right_width + reach, 2 * height + reach
+    # placement, window, and the junction's coordinate across it (0 for x, 1 for y)
+    junctions = [
+        (side, db.Box(left_width - reach, -tall, left_width + reach, tall), 0, left_width),
+        (above, db.Box(-wide, height - reach, wide, height + reach), 1, height),
+        (below, db.Box(-wide, -reach, wide, reach), 1, 0),
     ]
     findings = []
     for name, metal, _, width, space, run in rules:
-        for place_right, window in windows:
+        for place_right, window, axis, at in junctions:
             region = (left_metal[metal].transformed(place_left) + right_metal[metal].transformed(place_right)) & window
-            findings += [(name, metal, str(pair)) for pair in
-                         widespace.violations(region, um(width), um(space), um(run))
-                         if window.enlarged(-um(2), -um(2)).contains(pair.bbox().center())]
+            for pair in widespace.violations(region, um(width), um(space), um(run)):
+                centre = pair.bbox().center()
+                if abs((centre.x, centre.y)[axis] - at) <= keep:
+                    findings.append((name, metal, str(pair)))
     return findings
 
 
@@ -269,6 +281,14 @@ def test_junction_check_sees_a_planted_bar(rules, cells):
     assert alone == []
     found = junction_findings(rules, {"a": (planted, width)}, "a", "a", False, False)
     assert [name for name, _, _ in found] == ["M1.e"]
+
+
+def test_junction_check_sees_a_gap_between_rails(rules, cells):
+    # zt_buf_1 laid 0.06 um short of its neighbour: the 3.6 um rails stop
+    # 0.06 um apart on Metal1 and Metal3
+    metals, width = cells["zt_buf_1"]
+    found = junction_findings(rules, {"a": (metals, width + um(0.06))}, "a", "a", False, False)
+    assert sorted({(name, metal) for name, metal, _ in found}) == [("M1.e", "Metal1"), ("Mn.e", "Metal3")]
 
 
 def test_block_is_clean(rules):
