@@ -3,13 +3,12 @@
 # ============================================================================
 
 import json
-import os
 import pathlib
 
 import klayout.db as db
 import pytest
 
-from zatrim.layout import lef, template
+from zatrim.layout import lef, template, widespace
 from zatrim.layout.template import Box, CellLayout
 
 
@@ -20,8 +19,7 @@ from zatrim.layout.template import Box, CellLayout
 # and Cont), read from its KLayout rule deck, so that a wrong constant in the
 # template fails here instead of agreeing with itself.
 
-RULES = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / \
-    "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+RULES = widespace.RULE_TABLE
 
 
 @pytest.fixture(scope="module")

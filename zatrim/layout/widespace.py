@@ -20,19 +20,14 @@ import sys
 
 import klayout.db as db
 
-from zatrim.layout import template
+from zatrim.wiring_layout import GDS
 
 RULE_TABLE = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / \
     "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
 
 # metal, GDS layer, prefix of its rules in the kit's table
-METALS = [
-    ("Metal1", template.LAYERS["Metal1"], "M1"),
-    ("Metal2", template.LAYERS["Metal2"], "Mn"),
-    ("Metal3", template.LAYERS["Metal3"], "Mn"),
-    ("Metal4", (50, 0), "Mn"),
-    ("Metal5", (67, 0), "Mn"),
-]
+METALS = [(metal, GDS[metal], "M1" if metal == "Metal1" else "Mn")
+          for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")]
 
 
 class WideSpaceError(RuntimeError):
